@@ -20,7 +20,10 @@ def _header(data, start):
         if line.startswith("Binary:") or line.startswith("Values:"):
             return fields, names, line[:-1].lower(), position
         if line.startswith("Variables:"):
-            count = int(fields.get("no. variables", "-1"))
+            try:
+                count = int(fields.get("no. variables", "-1"))
+            except ValueError:
+                count = -1
             if count <= 0:
                 raise RawError("variable count missing before the variable list")
             for _ in range(count):
@@ -51,6 +54,8 @@ def _plots(data):
             points = int(fields["no. points"])
         except (KeyError, ValueError):
             raise RawError("point count missing or malformed") from None
+        if points <= 0:
+            raise RawError("plot holds no points")
         complex_data = "complex" in fields.get("flags", "")
         width = 2 if complex_data else 1
         count = len(names)
@@ -74,7 +79,8 @@ def _plots(data):
                     while index < len(lines) and not lines[index].strip():
                         used += len(lines[index]) + 1
                         index += 1
-                    if index >= len(lines):
+                    # the last piece has no newline after it: a value there may be cut short
+                    if index >= len(lines) - 1:
                         raise RawError(f"raw file truncated at point {point}")
                     parts = lines[index].split()
                     used += len(lines[index]) + 1
@@ -83,12 +89,15 @@ def _plots(data):
                         parts = parts[1:]
                     if len(parts) != 1:
                         raise RawError(f"malformed value line at point {point}")
-                    text = parts[0].decode()
-                    if complex_data:
-                        real, imag = text.split(",")
-                        values[point, variable] = complex(float(real), float(imag))
-                    else:
-                        values[point, variable] = float(text)
+                    text = parts[0].decode("latin-1")
+                    try:
+                        if complex_data:
+                            real, imag = text.split(",")
+                            values[point, variable] = complex(float(real), float(imag))
+                        else:
+                            values[point, variable] = float(text)
+                    except ValueError:
+                        raise RawError(f"malformed value {text!r} at point {point}") from None
             position += used
         yield fields.get("plotname", ""), dict(zip(names, values.T.copy()))
 
@@ -106,8 +115,6 @@ def read_raw(path, plot=None):
     if found is None:
         raise RawError(f"{path}: no plot named {plot!r}")
     for name, values in found.items():
-        if np.iscomplexobj(values):
-            continue
         if not np.all(np.isfinite(values)):
             raise RawError(f"{path}: vector {name} holds non-finite values")
     return found

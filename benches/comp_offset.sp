@@ -1,0 +1,60 @@
+comparator input offset, one mismatch sample a run
+
+.include ../circuits/bias_cell.sp
+.include ../circuits/comp_phases.sp
+.include ../circuits/comp_core.sp
+.include ../circuits/sr_latch.sp
+.include ../circuits/comparator.sp
+
+.param vdiff=0
+.csparam vdd_value={vdd}
+
+* supply, reference current, common mode
+vvdd vdd 0 {vdd}
+iref 0 ibias dc 10u
+vcm cm 0 {vdd/3}
+vpd pd 0 0
+
+* differential input set by the search
+vdp srcp cm dc {vdiff/2}
+vdn srcn cm dc {-vdiff/2}
+rsrcp srcp inp 100
+rsrcn srcn inn 100
+ctopp inp 0 2.2p
+ctopn inn 0 2.2p
+
+* one decision: clkc rises at 10 ns
+vclkc clkc 0 pulse(0 {vdd} 10n 100p 100p 22.6273n 45.4545n)
+
+xbias ibias ibc pd vdd 0 bias_cell
+xcmp inp inn ibc clkc pd comp vdd 0 comparator
+ccomp comp 0 10f
+
+.control
+set num_threads=1
+save v(comp)
+let vhalf = vdd_value / 2
+
+* binary search for the input where the decision flips, 14 steps over +-50 mV
+let low = -50m
+let high = 50m
+let step = 0
+repeat 14
+  let middle = (low + high) / 2
+  alterparam vdiff = $&middle
+  reset
+  tran 20p 30n
+  let vcomp = v(comp)[length(v(comp)) - 1]
+  if vcomp > vhalf
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy all
+  let step = step + 1
+end
+
+let vos_mv = 1e3 * (low + high) / 2
+print vos_mv
+.endc
+.end

@@ -1,0 +1,70 @@
+reecap wake: power-down current, then release and time to the first valid code
+
+.include $ROOT/circuits/bias_cell.sp
+.include $ROOT/circuits/comp_phases.sp
+.include $ROOT/circuits/comp_core.sp
+.include $ROOT/circuits/sr_latch.sp
+.include $ROOT/circuits/vcm_gen.sp
+.include $ROOT/circuits/bootstrap.sp
+.include $ROOT/circuits/cdac_half.sp
+.include $ROOT/circuits/dac_driver.sp
+.include $ROOT/circuits/phase_gen.sp
+.include $ROOT/circuits/comparator.sp
+.include $ROOT/circuits/adc_core.sp
+.include $ROOT/circuits/reecap.sp
+
+.model sar_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/sar_ctrl_cosim.so" delay=10p
+
+.param tclk = {1/22e6}
+.param trel1 = {2*tclk + 1n}
+.param tpd = {trel1 + 24.3*tclk}
+.param trel2 = {71*tclk + 1n}
+.param tstop = {trel2 + 76*tclk}
+.param vd = 0.437
+
+* supplies
+vdd vdd 0 {vdd}
+vref vref_source 0 {vref}
+rref vref_source vref 200
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
+
+* dc differential input at 0.5 v common mode
+vinp inp_source 0 {0.5+vd/2}
+vinn inn_source 0 {0.5-vd/2}
+rinp inp_source vinp 100
+rinn inn_source vinn 100
+
+* clock; power-down entered mid-conversion, released just after a rising clock edge
+vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+rclk clk_source clk 100
+vpd pd_source 0 pwl(0 {vdd} {trel1} {vdd} {trel1+100p} 0 {tpd} 0 {tpd+100p} {vdd} {trel2} {vdd} {trel2+100p} 0)
+rpd pd_source pd 100
+
+xadc vinp vinn vref vdd 0 ibias clk pd
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 drdy reecap
+
+* macro outputs loaded like a cmos input and its wire
+cdout0 dout0 0 5f
+cdout1 dout1 0 5f
+cdout2 dout2 0 5f
+cdout3 dout3 0 5f
+cdout4 dout4 0 5f
+cdout5 dout5 0 5f
+cdout6 dout6 0 5f
+cdout7 dout7 0 5f
+cdout8 dout8 0 5f
+cdout9 dout9 0 5f
+cdrdy drdy 0 5f
+
+.save v(pd_source) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
++ v(dout6) v(dout7) v(dout8) v(dout9) i(vdd) i(vref) v(vdd) v(xadc.trk) v(xadc.xcore.vcm)
+
+.tran 1n {tstop} uic
+
+.control
+run
+write wake.raw
+.endc
+
+.end

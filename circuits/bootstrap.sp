@@ -1,0 +1,44 @@
+* bootstrapped gate drive for one side's input switches
+.subckt bootstrap VIN TRK PD GATE BULK VDD VSS
+
+* enable: track and not power-down; its rise waits for the delayed TRK so
+* that the DAC drivers have opened the reference and ground switches first
+xtrk_inv_n trkb TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xtrk_inv_p trkb TRK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xdelay1_n trk_mid trkb VSS VSS sg13_lv_nmos w=0.15u l=1u
+xdelay1_p trk_mid trkb VDD VDD sg13_lv_pmos w=0.3u l=1u
+xdelay2_n trkb_late trk_mid VSS VSS sg13_lv_nmos w=0.15u l=1u
+xdelay2_p trkb_late trk_mid VDD VDD sg13_lv_pmos w=0.3u l=1u
+xen_nor_n1 en trkb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xen_nor_n2 en trkb_late VSS VSS sg13_lv_nmos w=1u l=0.13u
+xen_nor_n3 en PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+* stack order keeps the inner nodes at a rail or at en, never floating above VDD
+xen_nor_p1 en_m1 PD VDD VDD sg13_lv_pmos w=4u l=0.13u
+xen_nor_p2 en_m2 trkb en_m1 VDD sg13_lv_pmos w=4u l=0.13u
+xen_nor_p3 en trkb_late en_m2 VDD sg13_lv_pmos w=4u l=0.13u
+xenb_inv_n enb en VSS VSS sg13_lv_nmos w=2u l=0.13u
+xenb_inv_p enb en VDD VDD sg13_lv_pmos w=4u l=0.13u
+
+* boost capacitor, charged to VDD while off; its bottom plate is also the
+* isolated p-well, so GATE never stands more than VDD above the well
+xboost top BULK cap_cmim w=18u l=18u
+xcharge VDD GATE top top sg13_lv_pmos w=2u l=0.13u
+* strong enough to pull the well down against xfollow at ss, -40 C
+xbottom_low BULK enb VSS VSS sg13_lv_nmos w=8u l=0.13u
+
+* gate connect: top plate onto GATE while X is low
+xconnect GATE X top top sg13_lv_pmos w=4u l=0.13u
+xfollow BULK GATE VIN BULK sg13_lv_nmos w=4u l=0.13u
+
+* X high while off; X pulled to the bottom plate on track
+xx_up X en VDD VDD sg13_lv_pmos w=1u l=0.13u
+xx_start X en BULK BULK sg13_lv_nmos w=0.5u l=0.13u
+xx_track X GATE x_mid BULK sg13_lv_nmos w=0.5u l=0.13u
+xx_track_en x_mid en BULK BULK sg13_lv_nmos w=0.5u l=0.13u
+
+* gate discharged into the bottom plate, never more than VDD across
+xdischarge GATE X BULK BULK sg13_lv_nmos w=4u l=0.13u
+
+* isolated p-well of this cell's NMOS
+xwell BULK VDD VSS isolbox w=12u l=12u
+.ends bootstrap

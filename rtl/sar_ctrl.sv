@@ -1,0 +1,102 @@
+module sar_ctrl #(
+  parameter int FIRST_TRACK = 4
+) (
+  input  logic       clk,
+  input  logic       pd,
+  input  logic       comp,
+  output logic       trk,
+  output logic       cmp_en,
+  output logic       pd_a,
+  output logic       wake,
+  output logic [9:0] b,
+  output logic [9:0] bn,
+  output logic [9:0] dout,
+  output logic       drdy
+);
+
+  typedef enum logic [1:0] {
+    SLEEP,
+    BOOST,
+    TRACK,
+    TRIAL
+  } state_t;
+
+  localparam logic [7:0] FIRST_TRACK_LEFT = 8'(FIRST_TRACK - 1);
+
+  state_t     state;
+  logic [1:0] sync;
+  logic [7:0] track_left;
+  logic [3:0] trial_bit;
+  logic [9:0] trial_mask;
+  logic [9:0] decided;
+
+  // pd release reaches the logic through two flip-flops
+  assign pd_a = ~sync[1];
+  assign bn = ~b;
+
+  // code after the comparator has settled the bit under trial
+  assign trial_mask = 10'd1 << trial_bit;
+  assign decided = comp ? b : b & ~trial_mask;
+
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      sync <= 2'b00;
+      state <= SLEEP;
+      trk <= 1'b0;
+      cmp_en <= 1'b0;
+      wake <= 1'b0;
+      track_left <= 8'd0;
+      trial_bit <= 4'd0;
+      b <= 10'd0;
+      dout <= 10'd0;
+      drdy <= 1'b0;
+    end else begin
+      sync <= {sync[0], 1'b1};
+      drdy <= 1'b0;
+      case (state)
+        SLEEP: begin
+          if (sync[0]) begin
+            state <= BOOST;
+            wake <= 1'b1;
+          end
+        end
+
+        // boost capacitors charge for one cycle before the first track
+        BOOST: begin
+          state <= TRACK;
+          trk <= 1'b1;
+          track_left <= FIRST_TRACK_LEFT;
+        end
+
+        TRACK: begin
+          if (track_left == 8'd0) begin
+            state <= TRIAL;
+            trk <= 1'b0;
+            wake <= 1'b0;
+            cmp_en <= 1'b1;
+            trial_bit <= 4'd9;
+            b <= 10'b10_0000_0000;
+          end else begin
+            track_left <= track_left - 8'd1;
+          end
+        end
+
+        TRIAL: begin
+          if (trial_bit == 4'd0) begin
+            state <= TRACK;
+            trk <= 1'b1;
+            cmp_en <= 1'b0;
+            track_left <= 8'd0;
+            b <= decided;
+            dout <= decided;
+            drdy <= 1'b1;
+          end else begin
+            trial_bit <= trial_bit - 4'd1;
+            b <= decided | (trial_mask >> 1);
+          end
+        end
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,72 @@
+# reecap
+
+reecap is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on IHP SG13G2 at 1.2 V. It digitises
+rail voltages for a power-management chip that sleeps it between readings: a code is valid within
+1 µs of power-down release, and asleep it draws leakage only. The converter is a bottom-plate-sampled,
+binary-weighted charge-scaling DAC on each side, with bootstrapped NMOS input switches, a two-phase
+latched comparator and a SystemVerilog SAR controller that runs inside ngspice through d_cosim.
+
+## Block diagram
+
+```
+ VINP ──[bootstrap P]── gate ──▶ [cdac_half P] ── top_p ──┐
+                                   ▲ pg/ng (11)           ├──▶ [comparator] ── comp ──┐
+ VINN ──[bootstrap N]── gate ──▶ [cdac_half N] ── top_n ──┘      ▲ clkc  ▲ ibc         │
+                                   ▲ pg/ng (11)                  │       │             │
+                             [dac_driver x22]      [phase_gen]───┘  [bias_cell] ◀── IBIAS
+                                   ▲               [vcm_gen] ──▶ VCM (top plates)     │
+ CLK, PD ──▶ sar_ctrl (d_cosim) ── trk, cmp_en, pd_a, wake, b[9:0], bn[9:0] ◀── comp ─┘
+                    └──▶ DOUT[9:0], DRDY
+```
+
+The top plates are held at VCM (one third of VDD) while the bottom plates track the inputs. A
+conversion takes 11 cycles of the 22 MHz clock: one to track and ten bit trials, MSB first. The
+comparator's plus input is top_n, so a high decision keeps the bit under trial.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VINP, VINN | in | differential input, ±1.0 V full scale at 0.5 V common mode |
+| VREF | in | 1.0 V reference |
+| IBIAS | in | 10 µA bias current |
+| CLK | in | 22 MHz conversion clock |
+| PD | in | power-down, high asserts asynchronously |
+| DOUT[9:0] | out | output code, offset binary |
+| DRDY | out | high for one cycle when DOUT holds a new code |
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+
+DOUT is valid from one DRDY pulse to the next while PD is low. PD clears DOUT and DRDY at once, so a
+code must be captured before PD is raised. After PD is released the first DRDY follows within 20 clock
+cycles.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The tools come with the machine: ngspice 45, Verilator, Icarus Verilog, Yosys and `signoff`, the
+project's sign-off tool. Two commands do all the set-up and run the main checks:
+
+```
+make tran          # builds the controller library, then converts the eight DC inputs at tt
+bash .ci/run       # installs the Python packages, runs `make test` and `signoff run signoff/reecap.toml`
+```
+
+`make test` runs the pytest cases, `make comp` and `make wake` run their benches (at tt unless
+`CORNER=` names another corner), and `make rtl-bench` runs the controller's bench. Only a last line of
+`SIGNOFF PASS` from `signoff run signoff/reecap.toml` is signed off. What is not met yet is listed in
+`signoff/pending`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block; leaves and the parents comparator, adc_core and reecap |
+| rtl/ | sar_ctrl, its d_cosim wrapper and its bench |
+| benches/ | ngspice decks |
+| reecap/ | Python measurement package |
+| tests/ | pytest cases and the planted faults |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| docs/, doc/ | review table, failure notes, design review |
