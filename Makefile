@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CORNER ?= tt
+VENV ?= .venv
 SIGNOFF ?= signoff
 CONFIG := signoff/reecap.toml
 
@@ -22,5 +23,11 @@ comp:
 stress:
 	$(SIGNOFF) sim $(CONFIG) stress --corner $(CORNER)
 
-test: cosim
-	$(PYTHON) -m pytest -q tests
+# the measurement's own packages, in a venv of the project
+$(VENV)/bin/pytest: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+test: cosim $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests

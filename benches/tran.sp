@@ -1,14 +1,5 @@
 reecap tran: eight dc inputs across +-0.9 v differential, two frames each
 
-.include $ROOT/circuits/bias_cell.sp
-.include $ROOT/circuits/comp_phases.sp
-.include $ROOT/circuits/comp_core.sp
-.include $ROOT/circuits/sr_latch.sp
-.include $ROOT/circuits/vcm_gen.sp
-.include $ROOT/circuits/bootstrap.sp
-.include $ROOT/circuits/cdac_half.sp
-.include $ROOT/circuits/dac_driver.sp
-.include $ROOT/circuits/phase_gen.sp
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/adc_core.sp
 .include $ROOT/circuits/reecap.sp
@@ -80,6 +71,9 @@ cdrdy drdy 0 5f
 .tran 1n {tstop} uic
 
 .control
+* the bridges make ngspice drop trtol to 1, which slows the run severalfold;
+* 7 is the default of an analog-only circuit
+set xtrtol=7
 run
 write tran.raw
 .endc

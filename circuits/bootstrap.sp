@@ -3,12 +3,19 @@
 
 * enable: track and not power-down; its rise waits for the delayed TRK so
 * that the DAC drivers have opened the reference and ground switches first
-xtrk_inv_n trkb TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xtrk_inv_p trkb TRK VDD VDD sg13_lv_pmos w=1u l=0.13u
-xdelay1_n trk_mid trkb VSS VSS sg13_lv_nmos w=0.15u l=1u
-xdelay1_p trk_mid trkb VDD VDD sg13_lv_pmos w=0.3u l=1u
-xdelay2_n trkb_late trk_mid VSS VSS sg13_lv_nmos w=0.15u l=1u
-xdelay2_p trkb_late trk_mid VDD VDD sg13_lv_pmos w=0.3u l=1u
+* held hard: the enable's fall at power-down kicks trkb through the nor gates
+xtrk_inv_n trkb TRK VSS VSS sg13_lv_nmos w=2u l=0.13u
+xtrk_inv_p trkb TRK VDD VDD sg13_lv_pmos w=4u l=0.13u
+* delay of about 1 ns from an rc rather than long-channel inverters: their gate
+* charge kicked the weakly driven nodes 0.6 V past the rails
+xdelay_n trk_drive trkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdelay_p trk_drive trkb VDD VDD sg13_lv_pmos w=1u l=0.13u
+* 50 squares of rppd, about 13 kohm, into about 100 fF
+xdelay_r trk_drive trk_rc VSS rppd w=0.5u l=25u
+xdelay_c trk_rc VSS cap_cmim w=8u l=8u
+* strong enough to hold trkb_late against the nor's gate charge
+xlate_n trkb_late trk_rc VSS VSS sg13_lv_nmos w=1u l=0.13u
+xlate_p trkb_late trk_rc VDD VDD sg13_lv_pmos w=2u l=0.13u
 xen_nor_n1 en trkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xen_nor_n2 en trkb_late VSS VSS sg13_lv_nmos w=1u l=0.13u
 xen_nor_n3 en PD VSS VSS sg13_lv_nmos w=1u l=0.13u

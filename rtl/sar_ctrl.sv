@@ -29,10 +29,14 @@ module sar_ctrl #(
   logic [3:0] trial_bit;
   logic [9:0] trial_mask;
   logic [9:0] decided;
+  logic       armed;
 
   // pd release reaches the logic through two flip-flops
   assign pd_a = ~sync[1];
-  assign bn = ~b;
+  // bn stays low until the first trial: after a release the N arms would
+  // otherwise jump to VREF under floating top plates, which the first track
+  // then drags below VSS through the opened ground switches
+  assign bn = armed ? ~b : 10'd0;
 
   // code after the comparator has settled the bit under trial
   assign trial_mask = 10'd1 << trial_bit;
@@ -48,6 +52,7 @@ module sar_ctrl #(
       track_left <= 8'd0;
       trial_bit <= 4'd0;
       b <= 10'd0;
+      armed <= 1'b0;
       dout <= 10'd0;
       drdy <= 1'b0;
     end else begin
@@ -74,6 +79,7 @@ module sar_ctrl #(
             trk <= 1'b0;
             wake <= 1'b0;
             cmp_en <= 1'b1;
+            armed <= 1'b1;
             trial_bit <= 4'd9;
             b <= 10'b10_0000_0000;
           end else begin

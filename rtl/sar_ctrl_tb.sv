@@ -70,6 +70,7 @@ module sar_ctrl_tb;
   logic   segment_first = 1'b0;
   time    drdy_rise_time = 0;
   logic [9:0] last_dout = 10'd0;
+  logic       bn_armed = 1'b0;
 
   task automatic check(input int index, input logic pass, input string detail);
     evaluated[index] = evaluated[index] + 1;
@@ -160,10 +161,15 @@ module sar_ctrl_tb;
                       trk, cmp_en, pd_a, wake, b, dout, drdy));
   end
 
-  always @(b or bn) begin
+  // bn is low from power-down until the first trial, then the complement of b
+  always @(posedge pd) bn_armed = 1'b0;
+  always @(posedge cmp_en) if (pd === 1'b0) bn_armed = 1'b1;
+
+  always @(b or bn or cmp_en or pd) begin
     if (started) begin
       #1;
-      check(CHECK_COMPLEMENT, bn === ~b, $sformatf("b %b bn %b", b, bn));
+      check(CHECK_COMPLEMENT, bn === (bn_armed ? ~b : 10'd0),
+            $sformatf("b %b bn %b armed %b", b, bn, bn_armed));
     end
   end
 

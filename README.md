@@ -51,10 +51,11 @@ project's sign-off tool. Two commands do all the set-up and run the main checks:
 
 ```
 make tran          # builds the controller library, then converts the eight DC inputs at tt
-bash .ci/run       # installs the Python packages, runs `make test` and `signoff run signoff/reecap.toml`
+make test          # installs the Python packages into .venv, then runs the pytest cases
 ```
 
-`make test` runs the pytest cases, `make comp` and `make wake` run their benches (at tt unless
+`.ci/run` installs the system packages, calls `make test`, then runs `signoff run signoff/reecap.toml`
+and prints the pending list. `make comp` and `make wake` run their benches (at tt unless
 `CORNER=` names another corner), and `make rtl-bench` runs the controller's bench. Only a last line of
 `SIGNOFF PASS` from `signoff run signoff/reecap.toml` is signed off. What is not met yet is listed in
 `signoff/pending`.
