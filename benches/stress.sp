@@ -44,7 +44,7 @@ xvcm vcm pd wake vdd 0 vcm_gen
 
 * positive side
 xbp vinp trkd pd gp bulkp vdd 0 bootstrap
-xcp vinp gp bulkp topp vcm topsw vref 0
+xcp vinp gp bulkp topp vcm topsw vref vdd 0
 + pgp0 pgp1 pgp2 pgp3 pgp4 pgp5 pgp6 pgp7 pgp8 pgp9 pgp10
 + ngp0 ngp1 ngp2 ngp3 ngp4 ngp5 ngp6 ngp7 ngp8 ngp9 ngp10 cdac_half
 xdp0 bp0 trkd pd pgp0 ngp0 vdd 0 dac_driver
@@ -61,7 +61,7 @@ xdp10 0 trkd pd pgp10 ngp10 vdd 0 dac_driver
 
 * negative side
 xbn vinn trkd pd gn bulkn vdd 0 bootstrap
-xcn vinn gn bulkn topn vcm topsw vref 0
+xcn vinn gn bulkn topn vcm topsw vref vdd 0
 + pgn0 pgn1 pgn2 pgn3 pgn4 pgn5 pgn6 pgn7 pgn8 pgn9 pgn10
 + ngn0 ngn1 ngn2 ngn3 ngn4 ngn5 ngn6 ngn7 ngn8 ngn9 ngn10 cdac_half
 xdn0 bn0 trkd pd pgn0 ngn0 vdd 0 dac_driver

@@ -7,7 +7,7 @@ xphase CLK TRK CMPEN PDA topsw trkd clkc VDD VSS phase_gen
 
 * p side: arm i follows b_i
 xbootp VINP trkd PDA gatep bulkp VDD VSS bootstrap
-xdacp VINP gatep bulkp topp vcm topsw VREF VSS pgp0 pgp1 pgp2 pgp3 pgp4 pgp5 pgp6 pgp7 pgp8 pgp9 pgp10 ngp0 ngp1 ngp2 ngp3 ngp4 ngp5 ngp6 ngp7 ngp8 ngp9 ngp10 cdac_half
+xdacp VINP gatep bulkp topp vcm topsw VREF VDD VSS pgp0 pgp1 pgp2 pgp3 pgp4 pgp5 pgp6 pgp7 pgp8 pgp9 pgp10 ngp0 ngp1 ngp2 ngp3 ngp4 ngp5 ngp6 ngp7 ngp8 ngp9 ngp10 cdac_half
 xdrvp0 B0 trkd PDA pgp0 ngp0 VDD VSS dac_driver
 xdrvp1 B1 trkd PDA pgp1 ngp1 VDD VSS dac_driver
 xdrvp2 B2 trkd PDA pgp2 ngp2 VDD VSS dac_driver
@@ -22,7 +22,7 @@ xdrvp10 VSS trkd PDA pgp10 ngp10 VDD VSS dac_driver
 
 * n side: arm i follows bn_i
 xbootn VINN trkd PDA gaten bulkn VDD VSS bootstrap
-xdacn VINN gaten bulkn topn vcm topsw VREF VSS pgn0 pgn1 pgn2 pgn3 pgn4 pgn5 pgn6 pgn7 pgn8 pgn9 pgn10 ngn0 ngn1 ngn2 ngn3 ngn4 ngn5 ngn6 ngn7 ngn8 ngn9 ngn10 cdac_half
+xdacn VINN gaten bulkn topn vcm topsw VREF VDD VSS pgn0 pgn1 pgn2 pgn3 pgn4 pgn5 pgn6 pgn7 pgn8 pgn9 pgn10 ngn0 ngn1 ngn2 ngn3 ngn4 ngn5 ngn6 ngn7 ngn8 ngn9 ngn10 cdac_half
 xdrvn0 BN0 trkd PDA pgn0 ngn0 VDD VSS dac_driver
 xdrvn1 BN1 trkd PDA pgn1 ngn1 VDD VSS dac_driver
 xdrvn2 BN2 trkd PDA pgn2 ngn2 VDD VSS dac_driver

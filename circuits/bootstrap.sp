@@ -24,7 +24,9 @@ xen_nor_p1 en_m1 PD VDD VDD sg13_lv_pmos w=4u l=0.13u
 xen_nor_p2 en_m2 trkb en_m1 VDD sg13_lv_pmos w=4u l=0.13u
 xen_nor_p3 en trkb_late en_m2 VDD sg13_lv_pmos w=4u l=0.13u
 xenb_inv_n enb en VSS VSS sg13_lv_nmos w=2u l=0.13u
-xenb_inv_p enb en VDD VDD sg13_lv_pmos w=4u l=0.13u
+* enb rises over about 1 ns so that the well falls no faster than GATE can
+* follow it through xconnect; a fast fall left GATE 0.18 V over VDD above BULK
+xenb_inv_p enb en VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 
 * boost capacitor, charged to VDD while off; its bottom plate is also the
 * isolated p-well, so GATE never stands more than VDD above the well

@@ -41,12 +41,22 @@ xa TOP BOTTOM cdac_unit256
 xb TOP BOTTOM cdac_unit256
 .ends cdac_unit512
 
-.subckt cdac_half VIN GATE BULK TOP VCM TOPSW VREF VSS
+.subckt cdac_half VIN GATE BULK TOP VCM TOPSW VREF VDD VSS
 + PG0 PG1 PG2 PG3 PG4 PG5 PG6 PG7 PG8 PG9 PG10
 + NG0 NG1 NG2 NG3 NG4 NG5 NG6 NG7 NG8 NG9 NG10
 
-* top-plate switch: 2u keeps leakage near 10 nA at ss 125 C, tau about 4 ns
-xtop TOP TOPSW VCM VSS sg13_lv_nmos w=2u l=0.13u
+* top-plate switch: two 8u in series settle like one 4u, which halves the 6.5 ns
+* tau that one 2u had at ss_cold (2 LSB left after a full-scale step); the stack
+* leaks far less than one 4u, whose leakage at ff_hot moved the end codes 1 LSB
+xtop TOP TOPSW top_mid VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xtop_stack top_mid TOPSW VCM VSS sg13_lv_nmos w=8u l=0.13u ng=2
+
+* a full-scale step between samples lifts the top plate about 1 V above VCM,
+* where the nmos only slews;
+* the pmos pulls it back while it stands above VCM by a threshold
+xtopsw_inv_n topsw_b TOPSW VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xtopsw_inv_p topsw_b TOPSW VDD VDD sg13_lv_pmos w=1u l=0.13u
+xtop_p TOP topsw_b VCM VDD sg13_lv_pmos w=2u l=0.13u
 
 * input switches in the isolated p-well, 16 nm of width per unit (0.15u floor)
 xin0 VIN GATE b0 BULK sg13_lv_nmos w=0.15u l=0.13u

@@ -31,7 +31,8 @@ the table gives its severity, the fix taken and the bench or test that covers it
      - stress (own row stress_headroom)
    * - The top-plate switch leaks during the MSB trial at 125 C when the top plate dips below VSS.
      - serious
-     - The switch is sized for settling only, at most 20 nA at a gate-source voltage of 0.15 V.
+     - The switch is sized for settling only, and is a stack of two NMOS in series, which leaks
+       far less than one device of the same drive.
      - tran at ss_hot and ff_hot (row adc_codes)
    * - A divider of 10 uA cannot settle VCM during the first track after wake.
      - serious
@@ -52,9 +53,12 @@ the table gives its severity, the fix taken and the bench or test that covers it
    * - A large input step between samples (a rail change, or a sine near Nyquist) drives the top plate
        above VDD and the top-plate switch slews, while benches with DC inputs never show it.
      - serious
-     - tran alternates the sign of its eight inputs and converts each twice; the first code after
-       each step is compared with the DC code.
-     - tran (own row step_recovery)
+     - A PMOS top-plate switch in parallel pulls a top plate that stands above VCM, and the NMOS
+       top-plate switch is a stack of two 8 um devices, which settles like one 4 um device and
+       leaks less at 125 C. tran alternates the sign of its eight inputs and converts each
+       twice, so the first code after each step is compared with the DC code at every corner.
+     - tran (own row step_recovery); stress prints the top-plate error at the sampling edge after
+       its 1 V step
    * - No row holds the model to the transistor codes, so a bent transfer curve passes both
        adc_codes and the model's SNDR.
      - serious

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from reecap.bench import crossings
 from reecap.raw import RawError, read_raw, vector
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -129,18 +130,6 @@ def terminal_stress(vectors, devices):
             if peak > worst[0]:
                 worst = (peak, name, a + b)
     return worst
-
-
-def crossings(time, signal, level, rising):
-    """Interpolated times where signal crosses level in one direction."""
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def track_windows(time, trk, pd, vdd, least=40e-9):

@@ -23,6 +23,40 @@ The top plates are held at VCM (one third of VDD) while the bottom plates track 
 conversion takes 11 cycles of the 22 MHz clock: one to track and ten bit trials, MSB first. The
 comparator's plus input is top_n, so a high decision keeps the bit under trial.
 
+## Results
+
+Every figure below was simulated on the schematic in ngspice and is the worst over the corners
+named. The runs are `signoff sim signoff/reecap.toml BENCH --corner LIST`, made at the commit that
+last changed this table: comp and comp_offset at tt, comp at the other three corners, tran and
+stress at all four, wake at all four. The comparator rows ask for the extracted core, which is not
+drawn yet, so they stand on the schematic. The model's row is not built. The CI run of
+`signoff run signoff/reecap.toml` makes them all again and prints them.
+
+| row | limit | figure | corners | bench |
+|---|---|---|---|---|
+| comp_tdec | at most 5 ns | 3.92 ns at ss_cold (2.68 tt, 3.70 ss_hot, 2.18 ff_hot) | all four | comp |
+| comp_offset | sigma at most 5 mV | 1.09 mV over 40 fixed-seed samples (-1.85 to +2.48 mV) | tt | comp_offset |
+| adc_codes | at most 2 LSB | 1.375 LSB at ff_hot (0.5 at the other three) | all four | tran |
+| wake_time | at most 1000 ns | 771.8 ns at every corner (the frame sets it) | all four | wake |
+| pd_current | at most 5 uA | 3.27 uA (0.029 uA at tt) | ff_hot | wake |
+| power | at most 350 uW | 68.2 uW | tt | tran |
+| sndr | at least 54 dB | not built: the model is pending | all four | model |
+
+Own rows of the project:
+
+| row | limit | figure | corners | bench |
+|---|---|---|---|---|
+| stress_headroom | at least 0 mV | -93.2 mV at ff_hot, unmet and pending | all four | stress |
+| bridge_levels | at most 20 mV | 0.0 mV | all four | tran |
+| step_recovery | at most 1 LSB | 0 LSB | all four | tran |
+| wake_vcm | at most 1 % | 0.48 % at tt (0.34 ss_cold, 0.29 ss_hot, 0.20 ff_hot) | all four | wake |
+| rtl_bench | 0 failures | 0 over 1280 conversions and 75241 pin checks | none (logic) | rtl |
+
+The comparator's input-referred noise from `make comp` is an estimate from .noise of the core held
+in its integration phase, since ngspice has no periodic noise analysis: 274 uV rms at tt and
+382 uV at ff_hot. tran's power at tt includes VREF and excludes the controller and the bench's
+bias current.
+
 ## Pins
 
 | pin | direction | function |
@@ -39,10 +73,6 @@ comparator's plus input is top_n, so a high decision keeps the bit under trial.
 DOUT is valid from one DRDY pulse to the next while PD is low. PD clears DOUT and DRDY at once, so a
 code must be captured before PD is raised. After PD is released the first DRDY follows within 20 clock
 cycles.
-
-## Results
-
-RESULTS_TABLE
 
 ## Set-up
 
