@@ -86,7 +86,8 @@ make test          # installs the Python packages into .venv, then runs the pyte
 
 `.ci/run` installs the system packages, calls `make test`, then runs `signoff run signoff/reecap.toml`
 and prints the pending list. A clean clone took 33 minutes on 8 cores, most of it the four
-corners of tran (about 30 minutes each, run side by side). `make comp` and `make wake` run their benches (at tt unless
+corners of tran (about 30 minutes each, run side by side).
+`make comp` and `make wake` run their benches (at tt unless
 `CORNER=` names another corner), and `make rtl-bench` runs the controller's bench. Only a last line of
 `SIGNOFF PASS` from `signoff run signoff/reecap.toml` is signed off. What is not met yet is listed in
 `signoff/pending`.
