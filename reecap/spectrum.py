@@ -2,8 +2,6 @@
 
 import numpy as np
 
-from .codes import LEVELS
-
 
 def coherent_sine(samples, cycles, amplitude, offset=0.0, phase=0.0):
     """A sine of exactly `cycles` periods over `samples` points; the two must share no factor."""
@@ -13,13 +11,6 @@ def coherent_sine(samples, cycles, amplitude, offset=0.0, phase=0.0):
         raise ValueError(f"{cycles} cycles in {samples} samples is not coherent: they share a factor")
     n = np.arange(samples)
     return offset + amplitude * np.sin(2 * np.pi * cycles * n / samples + phase)
-
-
-def quantise(values, full_scale=1.0):
-    """Ideal converter: code floor(LEVELS/2 * (1 + v / full_scale)), clipped to the code range."""
-    values = np.asarray(values, dtype=float)
-    codes = np.floor(LEVELS / 2 * (1 + values / full_scale))
-    return np.clip(codes, 0, LEVELS - 1).astype(int)
 
 
 def sndr_db(codes, cycles):

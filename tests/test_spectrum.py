@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from reecap.spectrum import coherent_sine, quantise, sndr_db
+from reecap.codes import ideal_code
+from reecap.spectrum import coherent_sine, sndr_db
 
 SAMPLES = 8192
 CYCLES = 4093
@@ -9,12 +10,12 @@ CYCLES = 4093
 
 def test_ideal_quantiser_gives_61_96_db():
     sine = coherent_sine(SAMPLES, CYCLES, amplitude=1.0 - 1e-9, phase=0.3)
-    assert sndr_db(quantise(sine), CYCLES) == pytest.approx(61.96, abs=0.1)
+    assert sndr_db(ideal_code(sine), CYCLES) == pytest.approx(61.96, abs=0.1)
 
 
 def test_each_bit_lost_costs_6_db():
     sine = coherent_sine(SAMPLES, CYCLES, amplitude=1.0 - 1e-9, phase=0.3)
-    nine_bits = quantise(sine) // 2 * 2
+    nine_bits = ideal_code(sine) // 2 * 2
     assert sndr_db(nine_bits, CYCLES) == pytest.approx(61.96 - 6.02, abs=0.2)
 
 
