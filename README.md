@@ -102,4 +102,4 @@ corners of tran (about 30 minutes each, run side by side).
 | reecap/ | Python measurement package |
 | tests/ | pytest cases and the planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| docs/, doc/ | review table, failure notes, design review |
+| doc/ | design review table and failure notes |
