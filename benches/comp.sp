@@ -1,14 +1,13 @@
 comparator decision time, noise estimate and static current
 
-.include ../circuits/bias_cell.sp
-.include ../circuits/comp_phases.sp
-.include ../circuits/comp_core.sp
-.include ../circuits/sr_latch.sp
-.include ../circuits/comparator.sp
+.include $ROOT/circuits/bias_cell.sp
+.include $ROOT/circuits/comp_phases.sp
+.include $ROOT/circuits/comp_core.sp
+.include $ROOT/circuits/sr_latch.sp
+.include $ROOT/circuits/comparator.sp
 
 .param tclk=45.4545n
 .csparam vdd_value={vdd}
-.csparam tclk_value={tclk}
 
 * supply, reference current, common mode
 vvdd vdd 0 {vdd}
@@ -24,8 +23,11 @@ rsrcn srcn inn 100
 ctopp inp 0 2.2p
 ctopn inn 0 2.2p
 
-* clkc rises at 10.05 ns + k tclk
-vclkc clkc 0 pulse(0 {vdd} 10n 100p 100p 22.6273n {tclk})
+* clkc rises near 10.05 ns + k tclk, fed like the converter's clock through 100 ohm
+* with 100 ps edges into the comparator's clock pin and its wire
+vclkc clkc_source 0 pulse(0 {vdd} 10n 100p 100p 22.6273n {tclk})
+rclkc clkc_source clkc 100
+cwclkc clkc 0 10f
 
 xbias ibias ibc pd vdd 0 bias_cell
 xcmp inp inn ibc clkc pd comp vdd 0 comparator
@@ -53,8 +55,13 @@ save v(comp) v(clkc) v(xcmp.rst) v(xcmp.stb) v(xcmp.xcore.latm) v(xcmp.xcore.lat
 tran 10p 192n
 
 let vhalf = vdd_value / 2
-let edge2 = 10.05n + 2 * tclk_value
-let edge3 = 10.05n + 3 * tclk_value
+
+* decisions are timed from the clkc crossings at the comparator's pin; a
+* missing clock edge leaves the 1 s preset, which fails the figure below
+let edge2 = 1
+let edge3 = 1
+meas tran edge2 when v(clkc)=$&vhalf rise=3
+meas tran edge3 when v(clkc)=$&vhalf rise=4
 
 * a missing crossing leaves the 1 s preset, so a wrong or absent decision fails
 let trise = 1
@@ -73,6 +80,10 @@ if vhold2 < vhalf
   let tdec_p = 1
 end
 if vhold3 > vhalf
+  let tdec_n = 1
+end
+if edge3 > 1m
+  let tdec_p = 1
   let tdec_n = 1
 end
 let tdec_ns = 1e9 * max(tdec_p, tdec_n)

@@ -1,10 +1,10 @@
 comparator input offset, one mismatch sample a run
 
-.include ../circuits/bias_cell.sp
-.include ../circuits/comp_phases.sp
-.include ../circuits/comp_core.sp
-.include ../circuits/sr_latch.sp
-.include ../circuits/comparator.sp
+.include $ROOT/circuits/bias_cell.sp
+.include $ROOT/circuits/comp_phases.sp
+.include $ROOT/circuits/comp_core.sp
+.include $ROOT/circuits/sr_latch.sp
+.include $ROOT/circuits/comparator.sp
 
 .param vdiff=0
 .csparam vdd_value={vdd}
@@ -23,8 +23,10 @@ rsrcn srcn inn 100
 ctopp inp 0 2.2p
 ctopn inn 0 2.2p
 
-* one decision: clkc rises at 10 ns
-vclkc clkc 0 pulse(0 {vdd} 10n 100p 100p 22.6273n 45.4545n)
+* one decision: clkc rises at 10 ns, through 100 ohm with 100 ps edges
+vclkc clkc_source 0 pulse(0 {vdd} 10n 100p 100p 22.6273n 45.4545n)
+rclkc clkc_source clkc 100
+cwclkc clkc 0 10f
 
 xbias ibias ibc pd vdd 0 bias_cell
 xcmp inp inn ibc clkc pd comp vdd 0 comparator
