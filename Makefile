@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 2
 VENV ?= .venv
 SIGNOFF ?= signoff
 CONFIG := signoff/reecap.toml
 
-.PHONY: all tran comp wake stress test ci
+.PHONY: all tran comp wake stress offset-corners test ci
 
 all: cosim
 
@@ -22,6 +23,10 @@ comp:
 
 stress:
 	$(SIGNOFF) sim $(CONFIG) stress --corner $(CORNER)
+
+# the offset row's 40 fixed-seed samples at the slow-cold and fast-hot corners, outside CI
+offset-corners:
+	$(SIGNOFF) sim $(CONFIG) comp_offset --corner ss_cold,ff_hot --samples 40 -j $(JOBS) --out build/offset_corners
 
 # the measurement's own packages, in a venv of the project
 $(VENV)/bin/pytest: requirements.txt
