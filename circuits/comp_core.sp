@@ -7,10 +7,10 @@ xm3b tail IBC VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 
 * input pair, two units a side for the common centroid
 * bulk on the tail lowers vt for headroom at the low common mode
-xm1a latm INP tail tail sg13_lv_pmos w=12u l=0.5u ng=1 $ wide for weak inversion, area for offset
-xm1b latm INP tail tail sg13_lv_pmos w=12u l=0.5u ng=1
-xm2a latn INN tail tail sg13_lv_pmos w=12u l=0.5u ng=1
-xm2b latn INN tail tail sg13_lv_pmos w=12u l=0.5u ng=1
+xm1a latm INP tail tail sg13_lv_pmos w=12u l=0.5u ng=2 $ wide for weak inversion, area for offset
+xm1b latm INP tail tail sg13_lv_pmos w=12u l=0.5u ng=2 $ two fingers: drain between two sources, row 6 um tall
+xm2a latn INN tail tail sg13_lv_pmos w=12u l=0.5u ng=2
+xm2b latn INN tail tail sg13_lv_pmos w=12u l=0.5u ng=2
 
 * nmos latch and reset to ground
 xm4 latm latn VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ off while the pair integrates from ground
