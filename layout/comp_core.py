@@ -103,12 +103,12 @@ nmos_y = -5.0         # latch row actives from -5.0
 vss_y, lat_y = nmos_y + 2.6, nmos_y + 3.3
 cross_n_y, cross_m_y = nmos_y - 1.2, nmos_y - 1.9
 jump_y = (nmos_y - 0.6, nmos_y - 2.5)
-rst_y, stb_y = nmos_y - 2.6, nmos_y - 3.3
-gate_p_y, gate_n_y = -8.9, -9.5
-pmos_top = -10.6
+rst_y, stb_y = nmos_y - 3.5, nmos_y - 4.2   # far below the cross-coupling tracks
+gate_p_y, gate_n_y = -10.8, -11.4
+pmos_top = -12.5
 out_y = pmos_top - 0.5
 vdd_top = (13.63, 14.57)       # the ntaps' metal
-vdd_bottom = (-14.27, -13.33)
+vdd_bottom = (pmos_top - 3.67, pmos_top - 2.73)
 
 # horizontal places
 lat_x = 8.9           # latm and latn verticals
@@ -170,7 +170,7 @@ for x in (-7.9, 7.9):
 rect("nwell", -8.64, -0.31, 8.64, 6.31)
 rect("psd", -6.98, -0.3, 6.98, 6.3)
 hwire("m2", pair_latm_y, -lat_x, units["xm1b"].strips[1])
-hwire("m2", pair_latn_y, units["xm2a"].strips[1], lat_x)
+hwire("m2", pair_latn_y, -units["xm1b"].strips[1], lat_x)
 
 # nmos latch row: strobe, reset, latch, reset, latch, reset, strobe about the axis
 xm12 = Device("nmos", "1u", "0.13u", "1", 0.0, nmos_y)
@@ -199,7 +199,7 @@ for side in (-1, 1):
         vwire("m1", strip, nmos_y + 0.5, lat_y, 0.16)
         via12(strip, lat_y)
     hwire("m2", lat_y, side * lat_x, lat[0])
-    vwire("m2", side * lat_x, lat_y, pair_latm_y if side < 0 else pair_latn_y, 0.29)
+    vwire("m2", side * lat_x, pair_latn_y, cross_m_y, 0.29)
     for strip in (outer(row["latch"], side), inner(row["reset"], side)):
         vwire("m1", strip, nmos_y + 0.5, vss_y, 0.16)
         via12(strip, vss_y)
@@ -209,10 +209,9 @@ for side in (-1, 1):
     # cross-coupled gates: latn to the left latch, latm to the right
     gx, gy = row["latch"].gate("bottom")
     cross = cross_n_y if side < 0 else cross_m_y
-    vwire("m1", gx, gy, cross)
+    vwire("m1", gx, gy, cross_m_y)
     via12(gx, cross)
     hwire("m2", cross, gx, -side * lat_x)
-    vwire("m2", -side * lat_x, cross, lat_y, 0.29)
     gx, gy = row["reset"].gate("bottom")
     vwire("m1", gx, gy, rst_y)
     via13(gx, rst_y)
@@ -251,7 +250,7 @@ for side in (-1, 1):
     # cross-coupled gates: outp to the left latch, outn to the right
     gx, gy = latch.gate("top")
     cross = gate_p_y if side < 0 else gate_n_y
-    vwire("m1", gx, gy, cross)
+    vwire("m1", gx, gy, gate_p_y)
     via12(gx, cross)
     hwire("m2", cross, gx, -side * out_x)
     label("m2", "OUTN" if side < 0 else "OUTP", side * 2.0, out_y)
