@@ -3,8 +3,11 @@ CORNER ?= tt
 VENV ?= .venv
 SIGNOFF ?= signoff
 CONFIG := signoff/reecap.toml
+KLAYOUT ?= klayout
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS := build/layout/comp_core.gds
 
-.PHONY: all tran comp wake stress test ci
+.PHONY: all tran comp wake stress test ci gds layout
 
 all: cosim
 
@@ -31,3 +34,16 @@ $(VENV)/bin/pytest: requirements.txt
 
 test: cosim $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
+
+# comparator core: draw, extract, simulate extracted at tt, own rule checks, picture
+gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/comp_core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd out=$@ -r layout/comp_core.py
+
+layout: $(CORE_GDS) $(VENV)/bin/pytest
+	$(SIGNOFF) extract signoff/comp_core.toml
+	$(SIGNOFF) sim signoff/comp_core.toml comp --corner tt
+	$(VENV)/bin/python layout/rules.py $(CORE_GDS)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd gds=$(CORE_GDS) -rd png=doc/comp_core_layout.png -r layout/picture.py
