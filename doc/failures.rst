@@ -89,3 +89,30 @@ the bootstrap (X dips about 0.15 V under the well while the boosted top plate is
 xconnect sees 1.16 V at ss_cold), and a bottom plate held on VREF that the first track start lifts
 0.1 V, against a well on VSS. At ss the reference is only 80 mV under the supply. The row
 stress_headroom stays unmet and pending, with its figure.
+
+Comparator core layout: PCell metal read twice
+----------------------------------------------
+The first extraction of the drawn comparator core shorted IBC to VDD. The script found each
+transistor's source and drain strips from the PCell's Metal1 shapes without merging them; the
+drawing and pin shapes of one strip counted twice, so the diode's drain connection landed on its
+source strip. The script now merges each PCell layer before it reads strips and fingers.
+
+Comparator core layout: implant and tap spacing
+-----------------------------------------------
+The first drawing that matched the schematic failed the kit's DRC: the PCells' own pSD of
+neighbouring PMOS units in the input pair and the mirror lay 0.24 µm apart (pSD.b, 0.31 µm), the
+bottom n-well tap's contacts sat 0.04 µm from the latch row's pSD (Cnt.g1), and the top tap's
+Metal1, larger than the script assumed, left a 0.09 µm notch beside a source strip (M1.b). Each
+PMOS row now has one pSD over all its units, the bottom tap lies 0.4 µm lower, and both supply
+rails take their extent from the taps' own Metal1.
+
+Comparator missed 1 mV decisions at the hot corners on the first extracted core
+-------------------------------------------------------------------------------
+With the first drawn core, the comp bench found no output crossing at ss_hot and ff_hot: the
+decision went the wrong way at 1 mV. The 40 offset samples at tt on that core had a mean of
+-0.86 mV against a sigma of 1.24 mV. Extraction gave latm 8.84 fF against latn 8.57 fF: latm's
+Metal2 track over the input pair spanned 12.9 µm and latn's 10.2 µm, and the reset via stacks lay
+0.36 µm from the latm cross-coupling track (reset to latm 0.34 fF, to latn 0.18 fF). Both tracks
+over the pair now span the same length in mirror image, the cross-coupled gate stubs and the
+latm and latn verticals have equal lengths, and the reset and strobe tracks lie 1.2 µm and more
+below the cross-coupling tracks. latm and latn now extract to within 0.03 fF of each other.
