@@ -10,7 +10,9 @@ comparator input offset, one mismatch sample a run
 .csparam vdd_value={vdd}
 
 * supply, reference current, common mode
-vvdd vdd 0 {vdd}
+* each step starts from power-up: the operating point of the latch in reset
+* fails at some corners and samples, and a failed step must not steer the search
+vvdd vdd 0 pwl(0 0 1n {vdd})
 iref 0 ibias dc 10u
 vcm cm 0 {vdd/3}
 vpd pd 0 0
@@ -23,8 +25,8 @@ rsrcn srcn inn 100
 ctopp inp 0 2.2p
 ctopn inn 0 2.2p
 
-* one decision: clkc rises at 10 ns, through 100 ohm with 100 ps edges
-vclkc clkc_source 0 pulse(0 {vdd} 10n 100p 100p 22.6273n 45.4545n)
+* one decision: clkc rises at 20 ns, through 100 ohm with 100 ps edges
+vclkc clkc_source 0 pulse(0 {vdd} 20n 100p 100p 22.6273n 45.4545n)
 rclkc clkc_source clkc 100
 cwclkc clkc 0 10f
 
@@ -41,11 +43,15 @@ let vhalf = vdd_value / 2
 let low = -50m
 let high = 50m
 let step = 0
+let simulated = 0
 repeat 14
   let middle = (low + high) / 2
   alterparam vdiff = $&middle
   reset
-  tran 20p 30n
+  tran 20p 40n uic
+  if length(time) > 10
+    let simulated = simulated + 1
+  end
   let vcomp = v(comp)[length(v(comp)) - 1]
   if vcomp > vhalf
     let high = middle
@@ -56,7 +62,12 @@ repeat 14
   let step = step + 1
 end
 
-let vos_mv = 1e3 * (low + high) / 2
-print vos_mv
+* the figure is printed only when every step simulated
+if simulated = 14
+  let vos_mv = 1e3 * (low + high) / 2
+  print vos_mv
+else
+  echo comp_offset: $&simulated of 14 search steps simulated
+end
 .endc
 .end
