@@ -116,3 +116,27 @@ Metal2 track over the input pair spanned 12.9 µm and latn's 10.2 µm, and the r
 over the pair now span the same length in mirror image, the cross-coupled gate stubs and the
 latm and latn verticals have equal lengths, and the reset and strobe tracks lie 1.2 µm and more
 below the cross-coupling tracks. latm and latn now extract to within 0.03 fF of each other.
+
+Offset search steps steered by a failed operating point
+-------------------------------------------------------
+The 40 offset samples at ss_cold and ff_hot (``make offset-corners`` on the schematic) ran each of
+the 14 search steps from an operating point. In 6 of 78 sample runs one or more steps found no
+operating point: Newton, gmin and source stepping failed, and ngspice's transient fallback stopped
+with "timestep too small". That step then had no data, the comparison of its last output read an
+undefined vector, and the search halved towards the low side without a decision. Each step now
+starts from power-up (``uic``, VDD ramped in 1 ns, reset held for 20 ns), and the bench prints the
+offset only when all 14 steps simulated. Without mismatch the power-up start gives -0.070 mV at tt
+and -0.064 mV at ss_cold, the same to the search's 6 µV step with the reset held 40 ns; the old
+start gave -0.125 mV at tt.
+
+OSDI warnings of rppd instances
+-------------------------------
+ngspice prints "V(i1,c) voltage is greater than specified by vmax" for an rppd (the r3_cmc model,
+whose default vmax is 9.9e9 V). It appears in 41 of 89 run logs of the comparator benches of this
+build (comp and comp_offset, schematic and extracted core, at ss_cold, ss_hot and ff_hot) and in
+none of 14 tran, wake and stress run logs. Every such warning names one instance, the integration delay resistor of comp_phases (xcmp.xphases.xrd), and stands inside
+the operating-point search: between the first Newton attempt and the start of gmin stepping (234
+times), inside failed dynamic or true gmin stepping (248), or inside a transient fallback that
+then failed (35). None stands inside a transient. Where the search ends in a solution, both ends
+of the resistor sit at VDD with nothing across it. They come from rejected iterates, so no
+circuit change was made; the offset bench no longer needs an operating point (note above).
