@@ -2,71 +2,137 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading the specification, the plan and the
-kit's model files. A second reading of the plan added three cases. Each case below held for the plan;
-the table gives its severity, the fix taken and the bench or test that covers it.
+kit's model files. A second round, after the first build, read the plan's section on the model, the
+layout and the flow against the specification and the locked limits. Each case below held for the
+design it was found on, except R16. The table gives the failing case, its severity, the fix taken
+and the bench or test that covers it, and its state with the run that gave the figure.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 35 25
+   :widths: 5 25 8 25 17 20
 
-   * - Failing case
+   * - Finding
+     - Failing case
      - Severity
      - Fix
      - Covered by
-   * - Ground switches closed while tracking load the input through the boosted switch (about 0.4 mA
+     - State
+   * - R1
+     - Ground switches closed while tracking load the input through the boosted switch (about 0.4 mA
        from VINP, codes off by about 45 LSB).
      - serious
-     - The DAC driver holds the reference and ground switches off while TRKD is high; the dummies use
-       the same driver with D low.
-     - tran (row adc_codes)
-   * - Bridges at their default levels drive 1.0 V, leaving PMOS gates half on at 1.32 V.
+     - The DAC driver holds the reference and ground switches off while the hold signal is high;
+       the dummies use the same driver with D low.
+     - tran (rows adc_codes, adc_codes_tt)
+     - STATE_R1
+   * - R2
+     - Bridges at their default levels drive 1.0 V, leaving PMOS gates half on at 1.32 V.
      - serious
      - Output bridges drive the rails of VDD with 50 ps edges; input thresholds are 0.3 and 0.7 of VDD.
      - tran (own row bridge_levels)
-   * - Power-down entered out of order shorts the input or leaves the top plates floating below
+     - STATE_R2
+   * - R3
+     - Power-down entered out of order shorts the input or leaves the top plates floating below
        ground.
      - serious
      - phase_gen orders the entry: boosted gates low, then top-plate switches onto VCM, then the
        bottom plates to VSS.
-     - stress (own row stress_headroom)
-   * - The top-plate switch leaks during the MSB trial at 125 C when the top plate dips below VSS.
+     - stress (own row stress_headroom), power-down mid-track and mid-conversion
+     - STATE_R3
+   * - R4
+     - The top-plate switch leaks during the MSB trial at 125 C when the top plate dips below VSS.
      - serious
-     - The switch is sized for settling only, and is a stack of two NMOS in series, which leaks
-       far less than one device of the same drive.
-     - tran at ss_hot and ff_hot (row adc_codes)
-   * - A divider of 10 uA cannot settle VCM during the first track after wake.
+     - The switch is sized for settling only, as a stack of two NMOS in series beside a PMOS.
+     - tran at ss_hot and ff_hot (row adc_codes); the leakage bench
+     - STATE_R4
+   * - R5
+     - A divider of 10 uA cannot settle VCM during the first track after wake.
      - serious
      - vcm_gen adds a low-resistance leg while the controller holds WAKE high.
      - wake (own row wake_vcm)
-   * - The input switch sees VIN plus VDD from gate to bulk on every track.
+     - STATE_R5
+   * - R6
+     - The input switch sees VIN plus VDD from gate to bulk on every track.
      - serious
      - The bootstrap switches the input switches' bulk to VIN on track and to VSS otherwise.
      - stress (own row stress_headroom)
-   * - A DAC arm made as one scaled plate misses its ratio by the plate's edge term (DNL of 2.8 LSB).
+     - STATE_R6
+   * - R7
+     - A DAC arm made as one scaled plate misses its ratio by the plate's edge term (DNL of 2.8 LSB).
      - serious
      - Arm i is 2^i unit capacitors, each its own instance.
      - tran (row adc_codes); the model's DNL once the model exists
-   * - Without pre-gain the comparator misses its decision-time and offset budgets.
+     - STATE_R7
+   * - R8
+     - Without pre-gain the comparator misses its decision-time and offset budgets.
      - serious
      - Two phases: the NMOS latch is released first and the PMOS strobe about 1 ns later.
-     - comp (row comp_tdec), comp_offset (row comp_offset)
-   * - A large input step between samples (a rail change, or a sine near Nyquist) drives the top plate
-       above VDD and the top-plate switch slews, while benches with DC inputs never show it.
+     - comp (row comp_tdec, both configurations), comp_offset (row comp_offset), on the extracted
+       core
+     - STATE_R8
+   * - R9
+     - A full-scale step between samples lifts a top plate about 1 V above VCM, where one NMOS
+       top-plate switch only slews, leaving about 4 LSB at the sampling edge at ss_cold; DC benches
+       never show it.
      - serious
-     - A PMOS top-plate switch in parallel pulls a top plate that stands above VCM, and the NMOS
-       top-plate switch is a stack of two 8 um devices, which settles like one 4 um device and
-       leaks less at 125 C. tran alternates the sign of its eight inputs and converts each
-       twice, so the first code after each step is compared with the DC code at every corner.
+     - A PMOS top-plate switch beside a stack of two NMOS. tran alternates the sign of its eight
+       inputs and converts each twice, so the first code after each step is compared with the DC
+       code.
      - tran (own row step_recovery); stress prints the top-plate error at the sampling edge after
        its 1 V step
-   * - No row holds the model to the transistor codes, so a bent transfer curve passes both
-       adc_codes and the model's SNDR.
+     - STATE_R9
+   * - R10
+     - No row holds the model to the transistor codes, so codes bent by 1.9 LSB pass adc_codes while a
+       model without that effect passes sndr.
      - serious
-     - A row comparing the model's codes with the transistor codes of the same eight inputs, at most
-       1 LSB, missing codes failing, comes with the model.
-     - pending until the model exists
-   * - Whether DOUT survives power-down was left open, and PD is the controller's only reset.
+     - Locked row model_agreement: the model's codes against the transistor codes of the same eight
+       inputs, at most 1 LSB at every corner, a missing code failing.
+     - tran (row model_agreement)
+     - STATE_R10
+   * - R11
+     - Whether DOUT survives power-down was left open, and PD is the controller's only reset.
      - moderate
      - PD clears DOUT and DRDY asynchronously. DOUT is valid from one DRDY pulse to the next while PD
        is low, so a user captures it before raising PD.
-     - RTL bench (own row rtl_bench)
+     - rtl (row rtl_bench)
+     - STATE_R11
+   * - R12
+     - A memoryless leakage term in the model misses the transistors' ff_hot codes: charge leaked in
+       the first trials stays on the plate to the LSB decision (model 972 against transistors 970).
+     - serious
+     - The model keeps each side's leaked charge from trial to trial, to the end of the conversion.
+     - model_agreement at ff_hot
+     - STATE_R12
+   * - R13
+     - The SNDR budget leaves out top-plate leakage: the +-0.9 V codes move 1.4 LSB at ff_hot, and a
+       sine near full scale drives the plate to about -0.03 V, where the error grows (about 53.7 dB
+       in a coherent record with the budget's other terms).
+     - serious
+     - A leakage line in the budget, and the top-plate leakage lowered until the ff_hot +-0.9 V codes
+       are within 0.3 LSB of tt's.
+     - tran at ff_hot against tt (rows adc_codes, model_agreement); sndr at ff_hot
+     - STATE_R13
+   * - R14
+     - CI passes 30 minutes once the model, its faults and the flow land (tran 32 to 34 minutes a
+       corner, wake 18 to 19, with 8 cores busy).
+     - serious
+     - Hold logic shared once in phase_gen, a shorter wake bench, circuit faults aimed at short
+       benches only.
+     - the time that .ci/run prints
+     - STATE_R14
+   * - R15
+     - A post cannot run the model's block simulations at the corner, since only a command bench gets
+       the corner's header and netlist.
+     - serious
+     - tran becomes a command bench with the leaf cells in its cell list and writes the whole-ADC
+       deck and the block decks itself.
+     - model_agreement
+     - STATE_R15
+   * - R16
+     - Read kind models as taking no layout key for comp_core (wrong: the key is accepted, and a cell
+       without a layout is simulated from its schematic).
+     - none
+     - comp_core has its layout key in the models configuration; the run folders' netlists show
+       which comp_core each bench simulated.
+     - comp, comp_offset run folders
+     - STATE_R16

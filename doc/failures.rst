@@ -135,8 +135,8 @@ ngspice prints "V(i1,c) voltage is greater than specified by vmax" for an rppd (
 whose default vmax is 9.9e9 V). It appears in 41 of 89 run logs of the comparator benches of this
 build (comp and comp_offset, schematic and extracted core, at ss_cold, ss_hot and ff_hot) and in
 none of 14 tran, wake and stress run logs. Every such warning names one instance, the integration delay resistor of comp_phases (xcmp.xphases.xrd), and stands inside
-the operating-point search: between the first Newton attempt and the start of gmin stepping (234
-times), inside failed dynamic or true gmin stepping (248), or inside a transient fallback that
-then failed (35). None stands inside a transient. Where the search ends in a solution, both ends
+the operating-point search: 613 warnings, 234 of them between the first Newton attempt and the
+start of gmin stepping, 344 inside failed dynamic or true gmin stepping, and 35 inside a transient
+fallback that then failed. None stands inside a transient. Where the search ends in a solution, both ends
 of the resistor sit at VDD with nothing across it. They come from rejected iterates, so no
 circuit change was made; the offset bench no longer needs an operating point (note above).
