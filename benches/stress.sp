@@ -39,7 +39,7 @@ vbn8 bn8 0 pwl(0 0 91.109n 0 91.209n {vdd} 136.564n {vdd} 136.664n 0 182.018n 0 
 vbn9 bn9 0 pwl(0 0 136.564n 0 136.664n {vdd} 591.109n {vdd} 591.209n 0 1045.655n 0 1045.755n {vdd} 1091.109n {vdd} 1091.209n 0)
 
 * timing and VCM
-xphase clk trk cmpen pd topsw trkd clkc vdd 0 phase_gen
+xphase clk trk cmpen pd topsw trkd hold clkc vdd 0 phase_gen
 xvcm vcm pd wake vdd 0 vcm_gen
 
 * positive side
@@ -47,34 +47,34 @@ xbp vinp trkd pd gp bulkp vdd 0 bootstrap
 xcp vinp gp bulkp topp vcm topsw vref vdd 0
 + pgp0 pgp1 pgp2 pgp3 pgp4 pgp5 pgp6 pgp7 pgp8 pgp9 pgp10
 + ngp0 ngp1 ngp2 ngp3 ngp4 ngp5 ngp6 ngp7 ngp8 ngp9 ngp10 cdac_half
-xdp0 bp0 trkd pd pgp0 ngp0 vdd 0 dac_driver
-xdp1 bp1 trkd pd pgp1 ngp1 vdd 0 dac_driver
-xdp2 bp2 trkd pd pgp2 ngp2 vdd 0 dac_driver
-xdp3 bp3 trkd pd pgp3 ngp3 vdd 0 dac_driver
-xdp4 bp4 trkd pd pgp4 ngp4 vdd 0 dac_driver
-xdp5 bp5 trkd pd pgp5 ngp5 vdd 0 dac_driver
-xdp6 bp6 trkd pd pgp6 ngp6 vdd 0 dac_driver
-xdp7 bp7 trkd pd pgp7 ngp7 vdd 0 dac_driver
-xdp8 bp8 trkd pd pgp8 ngp8 vdd 0 dac_driver
-xdp9 bp9 trkd pd pgp9 ngp9 vdd 0 dac_driver
-xdp10 0 trkd pd pgp10 ngp10 vdd 0 dac_driver
+xdp0 bp0 hold pd pgp0 ngp0 vdd 0 dac_driver
+xdp1 bp1 hold pd pgp1 ngp1 vdd 0 dac_driver
+xdp2 bp2 hold pd pgp2 ngp2 vdd 0 dac_driver
+xdp3 bp3 hold pd pgp3 ngp3 vdd 0 dac_driver
+xdp4 bp4 hold pd pgp4 ngp4 vdd 0 dac_driver
+xdp5 bp5 hold pd pgp5 ngp5 vdd 0 dac_driver
+xdp6 bp6 hold pd pgp6 ngp6 vdd 0 dac_driver
+xdp7 bp7 hold pd pgp7 ngp7 vdd 0 dac_driver
+xdp8 bp8 hold pd pgp8 ngp8 vdd 0 dac_driver
+xdp9 bp9 hold pd pgp9 ngp9 vdd 0 dac_driver
+xdp10 0 hold pd pgp10 ngp10 vdd 0 dac_driver
 
 * negative side
 xbn vinn trkd pd gn bulkn vdd 0 bootstrap
 xcn vinn gn bulkn topn vcm topsw vref vdd 0
 + pgn0 pgn1 pgn2 pgn3 pgn4 pgn5 pgn6 pgn7 pgn8 pgn9 pgn10
 + ngn0 ngn1 ngn2 ngn3 ngn4 ngn5 ngn6 ngn7 ngn8 ngn9 ngn10 cdac_half
-xdn0 bn0 trkd pd pgn0 ngn0 vdd 0 dac_driver
-xdn1 bn1 trkd pd pgn1 ngn1 vdd 0 dac_driver
-xdn2 bn2 trkd pd pgn2 ngn2 vdd 0 dac_driver
-xdn3 bn3 trkd pd pgn3 ngn3 vdd 0 dac_driver
-xdn4 bn4 trkd pd pgn4 ngn4 vdd 0 dac_driver
-xdn5 bn5 trkd pd pgn5 ngn5 vdd 0 dac_driver
-xdn6 bn6 trkd pd pgn6 ngn6 vdd 0 dac_driver
-xdn7 bn7 trkd pd pgn7 ngn7 vdd 0 dac_driver
-xdn8 bn8 trkd pd pgn8 ngn8 vdd 0 dac_driver
-xdn9 bn9 trkd pd pgn9 ngn9 vdd 0 dac_driver
-xdn10 0 trkd pd pgn10 ngn10 vdd 0 dac_driver
+xdn0 bn0 hold pd pgn0 ngn0 vdd 0 dac_driver
+xdn1 bn1 hold pd pgn1 ngn1 vdd 0 dac_driver
+xdn2 bn2 hold pd pgn2 ngn2 vdd 0 dac_driver
+xdn3 bn3 hold pd pgn3 ngn3 vdd 0 dac_driver
+xdn4 bn4 hold pd pgn4 ngn4 vdd 0 dac_driver
+xdn5 bn5 hold pd pgn5 ngn5 vdd 0 dac_driver
+xdn6 bn6 hold pd pgn6 ngn6 vdd 0 dac_driver
+xdn7 bn7 hold pd pgn7 ngn7 vdd 0 dac_driver
+xdn8 bn8 hold pd pgn8 ngn8 vdd 0 dac_driver
+xdn9 bn9 hold pd pgn9 ngn9 vdd 0 dac_driver
+xdn10 0 hold pd pgn10 ngn10 vdd 0 dac_driver
 
 * comparator input load, both top plates
 ctopp topp 0 10f

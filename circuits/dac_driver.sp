@@ -1,27 +1,15 @@
 * break-before-make drive of one arm's reference and ground switches
-.subckt dac_driver D TRKD PD PG NG VDD VSS
+.subckt dac_driver D HOLD PD PG NG VDD VSS
 
 * input inverters
 xdb_n db D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xdb_p db D VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
-* hold: TRKD, with its fall delayed until the boosted gates are low
-xtrkd_d1_n trkd_mid TRKD VSS VSS sg13_lv_nmos w=0.15u l=1u
-xtrkd_d1_p trkd_mid TRKD VDD VDD sg13_lv_pmos w=0.3u l=1u
-xtrkd_d2_n trkd_late trkd_mid VSS VSS sg13_lv_nmos w=0.15u l=1u
-xtrkd_d2_p trkd_late trkd_mid VDD VDD sg13_lv_pmos w=0.3u l=1u
-xhold_nor_n1 hold_b TRKD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xhold_nor_n2 hold_b trkd_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xhold_nor_p1 hold_m TRKD VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-xhold_nor_p2 hold_b trkd_late hold_m VDD sg13_lv_pmos w=1.2u l=0.13u
-xhold_n hold hold_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xhold_p hold hold_b VDD VDD sg13_lv_pmos w=1u l=0.13u
-
 * reference request: not hold and D and not PD
-xref_n1 ref_req hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xref_n1 ref_req HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xref_n2 ref_req db VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xref_n3 ref_req PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xref_p1 ref_m1 hold VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xref_p1 ref_m1 HOLD VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 xref_p2 ref_m2 db ref_m1 VDD sg13_lv_pmos w=1.5u l=0.13u
 xref_p3 ref_req PD ref_m2 VDD sg13_lv_pmos w=1.5u l=0.13u
 
@@ -32,9 +20,9 @@ xkeep_p1 keep_m db VDD VDD sg13_lv_pmos w=1u l=0.13u
 xkeep_p2 keep PD keep_m VDD sg13_lv_pmos w=1u l=0.13u
 
 * ground request: not hold and not keep
-xgnd_n1 gnd_req hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xgnd_n1 gnd_req HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xgnd_n2 gnd_req keep VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xgnd_p1 gnd_m hold VDD VDD sg13_lv_pmos w=1u l=0.13u
+xgnd_p1 gnd_m HOLD VDD VDD sg13_lv_pmos w=1u l=0.13u
 xgnd_p2 gnd_req keep gnd_m VDD sg13_lv_pmos w=1u l=0.13u
 
 * NG rises only once PG is high

@@ -1,5 +1,5 @@
 * sampling phases, comparator clock and power-down order
-.subckt phase_gen CLK TRK CMPEN PD TOPSW TRKD CLKC VDD VSS
+.subckt phase_gen CLK TRK CMPEN PD TOPSW TRKD HOLD CLKC VDD VSS
 
 * power-down, delayed so the boosted gates fall first
 xpd1_n pd_b PD VSS VSS sg13_lv_nmos w=0.3u l=0.5u
@@ -32,6 +32,24 @@ xdly3_n dly3 dly2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xdly3_p dly3 dly2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 xtrkd_n TRKD dly3 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xtrkd_p TRKD dly3 VDD VDD sg13_lv_pmos w=4u l=0.13u
+
+* hold of every dac driver: TRKD, with its fall delayed until the boosted gates are low
+xtrkd_d1_n trkd_mid TRKD VSS VSS sg13_lv_nmos w=0.15u l=1u
+xtrkd_d1_p trkd_mid TRKD VDD VDD sg13_lv_pmos w=0.3u l=1u
+xtrkd_d2_n trkd_late trkd_mid VSS VSS sg13_lv_nmos w=0.15u l=1u
+xtrkd_d2_p trkd_late trkd_mid VDD VDD sg13_lv_pmos w=0.3u l=1u
+xhold_nor_n1 hold_b TRKD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xhold_nor_n2 hold_b trkd_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xhold_nor_p1 hold_m TRKD VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xhold_nor_p2 hold_b trkd_late hold_m VDD sg13_lv_pmos w=1.2u l=0.13u
+* buffer into 22 drivers of 3.1u gate each and their wire, about 0.2 pF:
+* three stages of fanout about 4
+xhold1_n hold_1 hold_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xhold1_p hold_1 hold_b VDD VDD sg13_lv_pmos w=1u l=0.13u
+xhold2_n hold_2 hold_1 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xhold2_p hold_2 hold_1 VDD VDD sg13_lv_pmos w=4u l=0.13u
+xhold_n HOLD hold_2 VSS VSS sg13_lv_nmos w=8u l=0.13u
+xhold_p HOLD hold_2 VDD VDD sg13_lv_pmos w=16u l=0.13u
 
 * comparator clock: CLK low while CMPEN, never in power-down
 xcmp_inv_n cmpen_b CMPEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
