@@ -8,8 +8,8 @@ reecap wake: power-down current, then release and time to the first valid code
 
 .param tclk = {1/22e6}
 .param trel1 = {2*tclk + 1n}
-.param tpd = {trel1 + 24.3*tclk}
-.param trel2 = {71*tclk + 1n}
+.param tpd = {trel1 + 12.3*tclk}
+.param trel2 = {45*tclk + 1n}
 .param tstop = {trel2 + 76*tclk}
 .param vd = 0.437
 
@@ -26,7 +26,8 @@ vinn inn_source 0 {0.5-vd/2}
 rinp inp_source vinp 100
 rinn inn_source vinn 100
 
-* clock; power-down entered mid-conversion, released just after a rising clock edge
+* clock; power-down entered in the bit trials of the first conversion, held
+* 30 cycles, released just after a rising clock edge
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clk_source clk 100
 vpd pd_source 0 pwl(0 {vdd} {trel1} {vdd} {trel1+100p} 0 {tpd} 0 {tpd+100p} {vdd} {trel2} {vdd} {trel2+100p} 0)
