@@ -89,3 +89,64 @@ the bootstrap (X dips about 0.15 V under the well while the boosted top plate is
 xconnect sees 1.16 V at ss_cold), and a bottom plate held on VREF that the first track start lifts
 0.1 V, against a well on VSS. At ss the reference is only 80 mV under the supply. The row
 stress_headroom stays unmet and pending, with its figure.
+
+Top plates dipped below VSS at each bit step (ff_hot codes)
+-----------------------------------------------------------
+tran at ff_hot gave 52 for −0.9 V where tt gave 51, so code_err_lsb was 1.375 against 0.5 at tt
+(design review R13). The bench ``benches/top_leak.sp`` holds one top plate at a swept V_top with
+every device on it in its trial state. At ff_hot nearly all of the current into the plate is the
+channel of the NMOS stack xtop/xtop_stack, from VCM (current into the plate, nA; the comparator's
+input gate draws a little out of it):
+
+=========  ========  ============  ===========  ===========  ==========
+V_top (V)  total     NMOS channel  NMOS drain   PMOS drain   comparator
+=========  ========  ============  ===========  ===========  ==========
+−0.30      15 046    15 045        0.24         0.35         −0.09
+−0.20      1 764     1 764         0.02         0.33         −0.06
+−0.10      157       157           0.001        0.31         −0.05
+0          13.5      13.2          0.0005       0.29         −0.05
+0.10       1.3       1.1           0.001        0.27         −0.04
+0.20       0.27      0.09          0.002        0.25         −0.03
+=========  ========  ============  ===========  ===========  ==========
+
+The NMOS channel at the other corners, at 0 V and −0.2 V: 0.05 and 29 nA at tt, 0.42 and 94 nA at
+ss_hot, 0.00002 and 0.09 nA at ss_cold.
+
+No sizing of the NMOS lowers its leakage without slowing its settling: at L = 0.13 µm the product
+of the leakage at V_top = 0 (ff_hot) and the on-resistance at VCM (ss_cold) stays near
+12.5 nA·kΩ for one to four devices in series (one 4 µm: 15.9 nA and 1.14 kΩ; two 8 µm: 13.2 nA
+and 0.97 kΩ; three 12 µm: 13.9 nA and 0.88 kΩ; two 4 µm: 5.5 nA and 2.29 kΩ), and longer
+channels leak more for the same resistance (two 9 µm at 0.15 µm: 23 nA and 0.73 kΩ), since the
+shortest devices have the highest threshold in this kit.
+
+The top plates' waveforms in tran, weighted by that table, showed where the charge leaks. The
+settled trial levels stay above about 0 V and leak about 0.4 fC a conversion; the rest came from
+dips at the bit steps, where the ground switches of one step closed about 1 ns before its
+reference switches: −0.33 V for about 2 ns at the second trial of −0.9 V (7.3 fC of the 8.3 fC
+on top_n) and −0.25 V at the first trial of +0.9 V (2.1 fC of 2.5 fC on top_p). 8 fC on 2.3 pF
+is 3.6 mV, almost two LSB. The ground switches' pull-up (xng_p of dac_driver) is now 1 µm long
+instead of 0.5 µm, so they close later than the reference switches of the same step: the dips
+are −0.22 V and −0.17 V and the charge 1.2 fC and 0.85 fC, and tran at ff_hot gives the tt codes
+at all eight inputs (code_err_lsb 0.5, step_err_lsb 0 at every corner). The bottom plates swing
+less below VSS (−0.25 V against −0.35 V at ff_hot, −0.16 V against −0.19 V at ss_cold), but at
+ss_cold they now overshoot VREF to 1.13 V against 1.05 V before, over the 1.08 V supply; the
+stress bench has to judge that. A faster reference close as well (xpg_n twice as wide) lowered
+the charge to 0.7 fC but lifted the bottom plates further, and was left out. The model's leakage
+term has to cover these dips, not only the settled trial levels.
+
+tran and wake too slow for CI
+-----------------------------
+A clean-clone CI run with 8 cores busy took 32 to 34 minutes a corner for tran and 18 to 19 for
+wake (design review R14). The run time follows the count of MOS, and 22 copies of the DAC
+driver's hold logic (TRKD's delay, the hold NOR and its inverter, 10 MOS each) were a fifth of
+them. phase_gen now builds the hold once, with a buffer of three stages for the 22 driver loads,
+and each driver takes it as a port. The same 30 clock cycles of tran at tt took 252 s of
+analysis against 312 s before, run side by side (19 % less; 10 117 time points against 10 028).
+Break-before-make, counting a switch as on from 0.3 V of gate drive: at the start of a track the
+input switches turn on 1.75 ns (ss_cold) and 0.93 ns (ff_hot) after the last reference or ground
+switch is off, against 1.97 ns and 1.04 ns before; at its end the first reference or ground
+switch turns on −0.09 ns and 0.47 ns after the input switches are off, against −0.31 ns and
+0.36 ns before. The wake bench now enters power-down in the bit trials of the first
+conversion instead of the third and holds it 30 cycles instead of 45; the 76 cycles after the
+release, which give the settled code and the settled VCM, are kept. KLU in place of ngspice's
+sparse solver took more than twice the iterations and was slower.
