@@ -148,5 +148,9 @@ switch is off, against 1.97 ns and 1.04 ns before; at its end the first referenc
 switch turns on −0.09 ns and 0.47 ns after the input switches are off, against −0.31 ns and
 0.36 ns before. The wake bench now enters power-down in the bit trials of the first
 conversion instead of the third and holds it 30 cycles instead of 45; the 76 cycles after the
-release, which give the settled code and the settled VCM, are kept. KLU in place of ngspice's
-sparse solver took more than twice the iterations and was slower.
+release, which give the settled code and the settled VCM, are kept: at ff_hot it gives the
+figures of the longer bench on the same circuits (i_pd_ua 2.606, t_wake_ns 771.8, vcm_err_pct
+0.197) in 24 430 accepted time points against 28 671. Estimated for CI with 8 cores busy, tran
+takes about 27 minutes a corner and wake about 13, still over the 20 and 12 aimed at. KLU in place
+of ngspice's sparse solver took more than twice the iterations; reltol=1e-3 took 2.4 times fewer
+time points but stopped with 'Timestep too small' in the bootstrap's isolbox diode.
