@@ -152,5 +152,5 @@ release, which give the settled code and the settled VCM, are kept: at ff_hot it
 figures of the longer bench on the same circuits (i_pd_ua 2.606, t_wake_ns 771.8, vcm_err_pct
 0.197) in 24 430 accepted time points against 28 671. Estimated for CI with 8 cores busy, tran
 takes about 27 minutes a corner and wake about 13, still over the 20 and 12 aimed at. KLU in place
-of ngspice's sparse solver took more than twice the iterations; reltol=1e-3 took 2.4 times fewer
+of ngspice's sparse solver took more than twice the iterations; reltol=1e-3 took about 2.3 times fewer
 time points but stopped with 'Timestep too small' in the bootstrap's isolbox diode.
