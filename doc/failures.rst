@@ -140,7 +140,8 @@ A clean-clone CI run with 8 cores busy took 32 to 34 minutes a corner for tran a
 wake (design review R14). The run time follows the count of MOS, and 22 copies of the DAC
 driver's hold logic (TRKD's delay, the hold NOR and its inverter, 10 MOS each) were a fifth of
 them. phase_gen now builds the hold once, with a buffer of three stages for the 22 driver loads,
-and each driver takes it as a port. The same 30 clock cycles of tran at tt took 252 s of
+and each driver takes it as a port (pd_current at ff_hot falls from 3.27 µA to 2.61 µA, as the
+copies no longer leak in power-down). The same 30 clock cycles of tran at tt took 252 s of
 analysis against 312 s before, run side by side (19 % less; 10 117 time points against 10 028).
 Break-before-make, counting a switch as on from 0.3 V of gate drive: at the start of a track the
 input switches turn on 1.75 ns (ss_cold) and 0.93 ns (ff_hot) after the last reference or ground
