@@ -148,7 +148,7 @@ input switches turn on 1.75 ns (ss_cold) and 0.93 ns (ff_hot) after the last ref
 switch is off, against 1.97 ns and 1.04 ns before; at its end the first reference or ground
 switch turns on −0.09 ns and 0.47 ns after the input switches are off, against −0.31 ns and
 0.36 ns before. The wake bench now enters power-down in the bit trials of the first
-conversion instead of the third and holds it 30 cycles instead of 45; the 76 cycles after the
+conversion instead of the second and holds it 30 cycles instead of 45; the 76 cycles after the
 release, which give the settled code and the settled VCM, are kept: at ff_hot it gives the
 figures of the longer bench on the same circuits (i_pd_ua 2.606, t_wake_ns 771.8, vcm_err_pct
 0.197) in 24 430 accepted time points against 28 671. Estimated for CI with 8 cores busy, tran
