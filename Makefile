@@ -20,8 +20,11 @@ comp:
 	$(SIGNOFF) sim $(CONFIG) comp --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) comp_offset --corner $(CORNER)
 
-stress:
+stress: benches/stress_sequence.sp
 	$(SIGNOFF) sim $(CONFIG) stress --corner $(CORNER)
+
+benches/stress_sequence.sp: benches/stress_sequence.py
+	$(PYTHON) $<
 
 # the measurement's own packages, in a venv of the project
 $(VENV)/bin/pytest: requirements.txt

@@ -155,3 +155,62 @@ def test_step_tracks_finds_the_jump_both_ways():
     assert stress.step_tracks(time, vin, edges) == [1]
     assert stress.step_tracks(time, 1.0 - vin, edges) == [1]
     assert stress.step_tracks(time, np.full_like(time, 0.4), edges) == []
+
+
+def _sequence_module():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parents[1] / "benches" / "stress_sequence.py"
+    spec = importlib.util.spec_from_file_location("stress_sequence", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module, path.with_suffix(".sp")
+
+
+def _level_at(wave, time):
+    level = wave.first
+    for change, new in wave.changes:
+        if change <= time:
+            level = new
+    return level
+
+
+def test_sequence_file_is_current():
+    module, deck = _sequence_module()
+    assert deck.read_text() == module.deck()
+
+
+def test_sequence_codes_and_held_bn():
+    module, _ = _sequence_module()
+    assert [module.ideal_code(v) for v in (-1.0, 0.0, 0.999, 1.0)] == [0, 512, 1023, 1023]
+    waves, bp, bn = module.sequence()
+    first_trial = module.sync(2)
+    assert all(_level_at(wave, first_trial - 1) == 0 for wave in bn)
+    assert [_level_at(wave, first_trial + 1) for wave in bn] == [1] * 9 + [0]
+    assert [_level_at(wave, first_trial + 1) for wave in bp] == [0] * 9 + [1]
+    # code 0 first: each trial bit is dropped at the next edge
+    assert _level_at(bp[9], module.sync(3) + 1) == 0
+    # code 1023 second: every bit kept up to the next track
+    assert all(_level_at(wave, module.sync(23) - 1) == 1 for wave in bp)
+    assert all(_level_at(wave, module.sync(23) - 1) == 0 for wave in bn)
+
+
+def test_sequence_power_down_clears_mid_conversion():
+    module, _ = _sequence_module()
+    waves, bp, bn = module.sequence()
+    cut = module.now(28.25)
+    assert [_level_at(wave, cut - 1) for wave in bp] == [0] * 5 + [1] * 5
+    assert [_level_at(wave, cut - 1) for wave in bn] == [1] * 5 + [0] * 5
+    assert all(_level_at(wave, cut + 1) == 0 for wave in bp + bn)
+    assert _level_at(waves["cmpen"], cut + 1) == 0
+    assert _level_at(waves["trk"], module.now(33)) == 1
+    assert _level_at(waves["pd"], module.now(33)) == 1
+
+
+def test_sequence_wave_rejects_changes_out_of_order():
+    module, _ = _sequence_module()
+    wave = module.Wave(0)
+    wave.set(10.0, 1)
+    with pytest.raises(ValueError):
+        wave.set(5.0, 0)
