@@ -4,7 +4,7 @@ VENV ?= .venv
 SIGNOFF ?= signoff
 CONFIG := signoff/reecap.toml
 
-.PHONY: all tran comp wake stress test ci
+.PHONY: all tran comp wake stress bias_vcm crossings test ci
 
 all: cosim
 
@@ -25,6 +25,15 @@ stress: benches/stress_sequence.sp
 
 benches/stress_sequence.sp: benches/stress_sequence.py
 	$(PYTHON) $<
+
+bias_vcm:
+	$(SIGNOFF) sim $(CONFIG) bias_vcm --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
+CROSSINGS ?= ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
+JOBS ?= 2
+crossings: benches/stress_sequence.sp
+	$(SIGNOFF) sim sweeps/crossings.toml comp bias_vcm stress --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 # the measurement's own packages, in a venv of the project
 $(VENV)/bin/pytest: requirements.txt
