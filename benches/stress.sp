@@ -56,8 +56,8 @@ ctopn topn 0 10f
 .tran 0.1n 1727n uic
 .save v(vdd) v(vinp) v(vinn) v(vref) v(vcm) v(trk) v(pd) v(topsw) v(trkd) v(clkc)
 + v(gp) v(gn) v(bulkp) v(bulkn) v(topp) v(topn)
-+ v(xbp.trkb) v(xbp.en) v(xbp.en_m1) v(xbp.en_m2) v(xbp.trk_drive) v(xbp.trk_rc) v(xbp.trkb_late) v(xbp.enb) v(xbp.top) v(xbp.x) v(xbp.x_mid)
-+ v(xbn.trkb) v(xbn.en) v(xbn.en_m1) v(xbn.en_m2) v(xbn.trk_drive) v(xbn.trk_rc) v(xbn.trkb_late) v(xbn.enb) v(xbn.top) v(xbn.x) v(xbn.x_mid)
++ v(xbp.trkb) v(xbp.en) v(xbp.en_rc) v(xbp.en_m1) v(xbp.en_m2) v(xbp.trk_drive) v(xbp.trk_rc) v(xbp.trkb_late) v(xbp.enb) v(xbp.top) v(xbp.x) v(xbp.x_mid)
++ v(xbn.trkb) v(xbn.en) v(xbn.en_rc) v(xbn.en_m1) v(xbn.en_m2) v(xbn.trk_drive) v(xbn.trk_rc) v(xbn.trkb_late) v(xbn.enb) v(xbn.top) v(xbn.x) v(xbn.x_mid)
 + v(xcp.b0) v(xcp.b1) v(xcp.b2) v(xcp.b3) v(xcp.b4) v(xcp.b5) v(xcp.b6) v(xcp.b7) v(xcp.b8) v(xcp.b9) v(xcp.b10)
 + v(xcn.b0) v(xcn.b1) v(xcn.b2) v(xcn.b3) v(xcn.b4) v(xcn.b5) v(xcn.b6) v(xcn.b7) v(xcn.b8) v(xcn.b9) v(xcn.b10)
 
