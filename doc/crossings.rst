@@ -1,0 +1,142 @@
+Corner crossings
+================
+
+The four corners that CI signs off pair slow MOS with the low supply and fast MOS with the high
+supply, and the passives with the MOS. The specification's ranges (1.08 to 1.32 V, -40 to 125 C)
+also allow the crossings of these, and each block's shortest bench was run once at four of them,
+outside CI. The crossings are corners of their own in ``sweeps/crossings.toml``, which includes the
+project's configuration and so judges every row that the benches print, and ``make crossings``
+runs them:
+
+.. code-block:: sh
+
+   signoff sim sweeps/crossings.toml comp bias_vcm stress \
+       --corner ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs -j 2 --out build/crossings
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD
+     - Temperature
+     - rppd, cap_cmim
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 125 C
+     - bcs
+   * - ss_hot_bcs
+     - ss
+     - 1.08 V
+     - 125 C
+     - bcs
+   * - ff_cold_wcs
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+
+VREF is 1.0 V at every corner. The benches are the comparator's decision-time bench (comp), the bias
+cell and common-mode reference (bias_vcm) and the sampling network's stress bench (stress).
+
+Results
+-------
+
+Figures from the schematic, at commit 090f456. The rows are those of the project's configuration;
+the stress bench's own figures without a row are given as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - comp.tdec_ns (comp_tdec, at most 5)
+     - no value
+     - 2.49
+     - 3.41
+     - 2.56
+   * - comp.i_static_ua
+     - no value
+     - 31.6
+     - 29.6
+     - 33.4
+   * - bias_vcm.ibc_err_pct (bias_current, -15 to 15)
+     - 5.74
+     - 5.42
+     - 0.58
+     - 11.65
+   * - bias_vcm.ibc_up_ns (bias_up, at most 100)
+     - 0.13
+     - 0.12
+     - 0.17
+     - 0.11
+   * - bias_vcm.vcm_err_pct (vcm_ratio, -1 to 1)
+     - -0.54
+     - -0.89
+     - -0.98
+     - -0.38
+   * - bias_vcm.vcm_wake_err_pct (vcm_release, at most 1)
+     - 0.84
+     - 0.27
+     - 0.98
+     - 0.47
+   * - bias_vcm.i_pd_vcm_na (vcm_pd_current, at most 100)
+     - 0.02
+     - 51.9
+     - 3.93
+     - 0.23
+   * - bias_vcm.i_pd_bias_na
+     - 0.003
+     - 19.0
+     - 0.62
+     - 0.05
+   * - stress.headroom_mv (stress_headroom, at least 0)
+     - -58.5
+     - -30.5
+     - -41.6
+     - -48.9
+   * - stress.gate_overdrive_v (GATE over VIN + 0.85 VDD)
+     - 0.066
+     - 0.014
+     - 0.029
+     - 0.055
+   * - stress.lead_ns (input gate falling after the top plates open)
+     - 0.64
+     - 0.77
+     - 1.12
+     - 0.47
+   * - stress.top_settle_mv
+     - 0.02
+     - 0.02
+     - 0.47
+     - 0.01
+
+What failed
+-----------
+
+The comparator bench has no value at ss_cold_high: its operating point fails (gmin and source
+stepping both fail, with a wild iterate reported in the rppd of comp_phases) and the transient
+stops, so comp_tdec is not measured there. The deck then prints zeros for tdec_ns and tint_ns;
+signoff reports the run as void and the row as not measured. The comparator's blocks and bench are
+not mended here, and the case stays open.
+
+stress_headroom misses at every crossing, as it does at the four corners of CI, for the causes given
+in the design failure notes (the bootstrap's enable kicks and the well): the worst device at each
+crossing is an inner node of the enable NOR lifted over VDD (xen_nor_p3 or xen_nor_p2, gate to
+source).
+
+The input gate falls 0.47 ns after the top plates open at ff_cold_wcs, under the 0.5 ns that the
+budget of phase_gen asks at ff_hot. It is not a row, and the top plates still open first.
+
+Every row of the bias cell and VCM holds at the crossings. At the corners of CI, vcm_release misses
+at ss_cold (1.11 %) and ss_hot (1.07 %), where the divider's header drop already puts the settled
+VCM 0.7 to 0.8 % under VDD/3.
