@@ -16,7 +16,8 @@ xhead1 slow_head PD VDD VDD sg13_lv_pmos w=4u l=0.13u
 xhead2 slow_top PD slow_head VDD sg13_lv_pmos w=4u l=0.13u
 xslow1 slow_top slow_mid VSS rppd w=0.5u l=105u
 xslow2 slow_mid VCM VSS rppd w=0.5u l=105u
-xslow3 VCM VSS VSS rppd w=0.5u l=105u
+* 1.1 % longer than its pair: makes up for the header's drop, which left VCM 0.6 to 0.8 % low
+xslow3 VCM VSS VSS rppd w=0.5u l=106.2u
 xfoot VCM PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * wake leg, 3 x 5k: output resistance 3.3k
@@ -25,7 +26,7 @@ xfast_head1 fast_head fast_b VDD VDD sg13_lv_pmos w=20u l=0.13u
 xfast_head2 fast_top fast_b fast_head VDD sg13_lv_pmos w=20u l=0.13u
 xfast1 fast_top fast_mid VSS rppd w=1u l=19u
 xfast2 fast_mid VCM VSS rppd w=1u l=19u
-xfast3 VCM fast_bot VSS rppd w=1u l=19u
+xfast3 VCM fast_bot VSS rppd w=1u l=19.2u
 xfast_foot fast_bot fast VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * decoupling, 4.8 pF

@@ -48,8 +48,10 @@ cell and common-mode reference (bias_vcm) and the sampling network's stress benc
 Results
 -------
 
-Figures from the schematic, at commit 090f456. The rows are those of the project's configuration;
-the stress bench's own figures without a row are given as well.
+Figures from the schematic. comp and stress ran at commit 090f456; bias_vcm ran again after the
+divider's mend below (``signoff sim sweeps/crossings.toml bias_vcm`` at the same corners). The rows
+are those of the project's configuration, and the stress bench's figures without a row are given
+as well.
 
 .. list-table::
    :header-rows: 1
@@ -80,15 +82,15 @@ the stress bench's own figures without a row are given as well.
      - 0.17
      - 0.11
    * - bias_vcm.vcm_err_pct (vcm_ratio, -1 to 1)
-     - -0.54
-     - -0.89
-     - -0.98
-     - -0.38
+     - 0.22
+     - -0.14
+     - -0.23
+     - 0.38
    * - bias_vcm.vcm_wake_err_pct (vcm_release, at most 1)
-     - 0.84
-     - 0.27
-     - 0.98
-     - 0.47
+     - 0.17
+     - 0.41
+     - 0.31
+     - 0.21
    * - bias_vcm.i_pd_vcm_na (vcm_pd_current, at most 100)
      - 0.02
      - 51.9
@@ -137,6 +139,8 @@ source).
 The input gate falls 0.47 ns after the top plates open at ff_cold_wcs, under the 0.5 ns that the
 budget of phase_gen asks at ff_hot. It is not a row, and the top plates still open first.
 
-Every row of the bias cell and VCM holds at the crossings. At the corners of CI, vcm_release misses
-at ss_cold (1.11 %) and ss_hot (1.07 %), where the divider's header drop already puts the settled
-VCM 0.7 to 0.8 % under VDD/3.
+Every row of the bias cell and VCM holds at the crossings. At the corners of CI, vcm_release first
+missed at ss_cold (1.11 %) and ss_hot (1.07 %), where the divider's header drop put the settled VCM
+0.7 to 0.8 % under VDD/3 (0.54 to 0.98 % low at the crossings). The bottom resistor of each leg is
+now 1.1 % longer: the settled error is within 0.4 % and the error at release within 0.5 % at the
+four corners of CI and the four crossings.

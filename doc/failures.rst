@@ -162,9 +162,11 @@ decision-time bench found no operating point: gmin and source stepping failed, t
 comp_phases reported a wild iterate, and the transient stopped, so comp_tdec has no value there.
 The other three crossings gave 2.5 to 3.4 ns. Not mended yet.
 
-VCM under one percent late at the slow corners
-----------------------------------------------
+VCM over one percent low after release at the slow corners
+-----------------------------------------------------------
 The bias and VCM bench, run at the four corners of CI, put VCM 1.11 % (ss_cold) and 1.07 % (ss_hot)
 under VDD/3 five cycles after power-down release, against the 1 % of vcm_release. The divider
-alone settles 0.7 to 0.8 % low there, from the drop across its stacked PMOS header, and the wake
-leg's 3.3 kΩ has not quite settled the charge of the top plates. Not mended yet.
+alone settled 0.6 to 0.8 % low at every corner, from the drop across its stacked PMOS header, and
+the wake leg, matched to it, had the same error. The bottom resistor of each leg is now 1.1 %
+longer: VCM settles within 0.4 % of VDD/3 and is within 0.5 % of it at the first sampling edge, at
+the corners of CI and at the crossings.
