@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/layout/comp_core.gds
 
-.PHONY: all tran comp wake stress offset-corners test ci gds layout
+.PHONY: all tran comp wake stress bias_vcm offset-corners crossings test ci gds layout
 
 all: cosim
 
@@ -24,12 +24,23 @@ comp:
 	$(SIGNOFF) sim $(CONFIG) comp --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) comp_offset --corner $(CORNER)
 
-stress:
+stress: benches/stress_sequence.sp
 	$(SIGNOFF) sim $(CONFIG) stress --corner $(CORNER)
 
 # the offset row's 40 fixed-seed samples at the slow-cold and fast-hot corners, outside CI
 offset-corners:
 	$(SIGNOFF) sim $(CONFIG) comp_offset --corner ss_cold,ff_hot --samples 40 -j $(JOBS) --out build/offset_corners
+
+benches/stress_sequence.sp: benches/stress_sequence.py
+	$(PYTHON) $<
+
+bias_vcm:
+	$(SIGNOFF) sim $(CONFIG) bias_vcm --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
+CROSSINGS ?= ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
+crossings: benches/stress_sequence.sp
+	$(SIGNOFF) sim sweeps/crossings.toml comp bias_vcm stress --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 # the measurement's own packages, in a venv of the project
 $(VENV)/bin/pytest: requirements.txt
