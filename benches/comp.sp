@@ -10,7 +10,9 @@ comparator decision time, noise estimate and static current
 .csparam vdd_value={vdd}
 
 * supply, reference current, common mode
-vvdd vdd 0 {vdd}
+* the run starts from power-up: the operating point of the latch in reset
+* is not found at every corner
+vvdd vdd 0 pwl(0 0 1n {vdd})
 iref 0 ibias dc 10u
 vcm cm 0 {vdd/3}
 vpd pd 0 0
@@ -52,7 +54,7 @@ cnoiseoutn noiseoutn 0 1f
 .control
 set num_threads=1
 save v(comp) v(clkc) v(xcmp.rst) v(xcmp.stb) v(xcmp.xcore.latm) v(xcmp.xcore.latn) i(vvdd)
-tran 10p 192n
+tran 10p 192n uic
 
 let vhalf = vdd_value / 2
 

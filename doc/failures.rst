@@ -277,7 +277,14 @@ Comparator bench without an operating point at ss, -40 C, 1.32 V
 Run once at the crossing of slow MOS, -40 C and 1.32 V (see the corner crossings), the comparator's
 decision-time bench found no operating point: gmin and source stepping failed, the rppd of
 comp_phases reported a wild iterate, and the transient stopped, so comp_tdec has no value there.
-The other three crossings gave 2.5 to 3.4 ns. Not mended yet.
+The other three crossings gave 2.5 to 3.4 ns. The bench now starts from power-up (``uic``, VDD
+ramped in 1 ns) as the offset bench does, so it needs no operating point: the crossing gives
+2.92 ns on the extracted core (``signoff sim sweeps/crossings.toml comp --corner ss_cold_high``),
+and tt, ss_cold and ff_hot give the same decision times as before to 0.1 ps. That case is kept as
+the own row comp_tdec_cold_high (ss_cold with VDD at 1.32 V). The noise estimate, taken from the
+separate .noise analysis, moved with the change from 194 to 179 µV at ss_cold and from 323 to
+382 µV at ff_hot (274 µV at tt, unchanged): the .noise operating point of the latch held in
+integration is not unique, so the estimate carries that spread.
 
 VCM over one percent low after release at the slow corners
 -----------------------------------------------------------
