@@ -283,8 +283,10 @@ ramped in 1 ns) as the offset bench does, so it needs no operating point: the cr
 and tt, ss_cold and ff_hot give the same decision times as before to 0.1 ps. That case is kept as
 the own row comp_tdec_cold_high (ss_cold with VDD at 1.32 V). The noise estimate, taken from the
 separate .noise analysis, moved with the change from 194 to 179 µV at ss_cold and from 323 to
-382 µV at ff_hot (274 µV at tt, unchanged): the .noise operating point of the latch held in
-integration is not unique, so the estimate carries that spread.
+382 µV at ff_hot (274 µV at tt, unchanged), although the noise copy of the core has its own
+supply and bias. The .noise analysis finds its own operating point for that copy, a regenerative
+latch held in integration, and the whole deck's start changed; why the estimate moves was not
+looked into further, so it is read with that spread.
 
 VCM over one percent low after release at the slow corners
 -----------------------------------------------------------
