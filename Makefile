@@ -14,32 +14,32 @@ all: cosim
 
 include rtl/rtl.mk
 
-tran: cosim
+tran: cosim gds
 	$(SIGNOFF) sim $(CONFIG) tran --corner $(CORNER)
 
-wake: cosim
+wake: cosim gds
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
 
-comp:
+comp: gds
 	$(SIGNOFF) sim $(CONFIG) comp --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) comp_offset --corner $(CORNER)
 
-stress: benches/stress_sequence.sp
+stress: benches/stress_sequence.sp gds
 	$(SIGNOFF) sim $(CONFIG) stress --corner $(CORNER)
 
 # the offset row's 40 fixed-seed samples at the slow-cold and fast-hot corners, outside CI
-offset-corners:
+offset-corners: gds
 	$(SIGNOFF) sim $(CONFIG) comp_offset --corner ss_cold,ff_hot --samples 40 -j $(JOBS) --out build/offset_corners
 
 benches/stress_sequence.sp: benches/stress_sequence.py
 	$(PYTHON) $<
 
-bias_vcm:
+bias_vcm: gds
 	$(SIGNOFF) sim $(CONFIG) bias_vcm --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
 CROSSINGS ?= ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
-crossings: benches/stress_sequence.sp
+crossings: benches/stress_sequence.sp gds
 	$(SIGNOFF) sim sweeps/crossings.toml comp bias_vcm stress --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 # the measurement's own packages, in a venv of the project
