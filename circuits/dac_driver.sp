@@ -29,13 +29,14 @@ xgnd_p2 gnd_req keep gnd_m VDD sg13_lv_pmos w=1u l=0.13u
 * switches open fast and close over about 1 ns, so an arm that swings does
 * not kick a neighbour that is still between its two switches
 * long pull-up: ground switches close later than reference switches, so a
-* step dips the top plate less far below VSS, where its switch conducts
+* step dips the top plate less far below VSS, where its switch conducts; at
+* 1 um a plate left floating was lifted over VDD by the arms that rose
 xngb_n1 ngb_mid gnd_req VSS VSS sg13_lv_nmos w=1u l=0.13u
 xngb_n2 ng_bar PG ngb_mid VSS sg13_lv_nmos w=1u l=0.13u
 xngb_p1 ng_bar gnd_req VDD VDD sg13_lv_pmos w=1u l=0.13u
 xngb_p2 ng_bar PG VDD VDD sg13_lv_pmos w=1u l=0.13u
 xng_n NG ng_bar VSS VSS sg13_lv_nmos w=1u l=0.13u
-xng_p NG ng_bar ng_fast VDD sg13_lv_pmos w=0.3u l=1u
+xng_p NG ng_bar ng_fast VDD sg13_lv_pmos w=0.3u l=0.75u
 xng_fast ng_fast PD VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * in power-down NG ramps up slowly: the bottom plates then discharge over

@@ -30,8 +30,10 @@ xdly2_n dly2 dly1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xdly2_p dly2 dly1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 xdly3_n dly3 dly2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xdly3_p dly3 dly2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-xtrkd_n TRKD dly3 VSS VSS sg13_lv_nmos w=2u l=0.13u
-xtrkd_p TRKD dly3 VDD VDD sg13_lv_pmos w=4u l=0.13u
+* trkd drives the two bootstraps and the shared hold only; faster edges kick
+* the bootstraps' enable nodes past the rails
+xtrkd_n TRKD dly3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xtrkd_p TRKD dly3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * hold of every dac driver: TRKD, with its fall delayed until the boosted gates are low
 xtrkd_d1_n trkd_mid TRKD VSS VSS sg13_lv_nmos w=0.15u l=1u

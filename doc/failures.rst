@@ -296,3 +296,20 @@ alone settled 0.6 to 0.8 % low at every corner, from the drop across its stacked
 the wake leg, matched to it, had the same error. The bottom resistor of each leg is now 1.1 %
 longer: VCM settles within 0.4 % of VDD/3 and is within 0.5 % of it at the first sampling edge, at
 the corners of CI and at the crossings.
+
+Stress headroom lost after the shared hold and the later ground switches
+------------------------------------------------------------------------
+With the hold built once in phase_gen and the ground switches' pull-up at 1 µm, the stress bench
+gave -90.1 mV at tt, -120.2 mV at ss_cold, -135.5 mV at ss_hot and -77.6 mV at ff_hot, against
+-42.0, -54.4, -42.0 and -35.9 mV with the bootstrap's mends alone. Two causes. At ss the bottom
+plate of arm 8 on the N side rose to 1.20 V against its well on VSS (xcn.xin8 source to bulk),
+because an arm switched from VREF to VSS now floats for over a nanosecond while the arms that rise
+lift the top plate and, through it, the floating plate. At tt and ff_hot the enable NOR of the
+bootstrap was kicked further (xen_nor_p3 gate to source, 1.29 V at tt): TRKD's driver, 2 µm and
+4 µm for the 22 hold inputs it once drove, now drives only the two bootstraps and the shared hold,
+so its edges are far faster. The ground switches' pull-up is now 0.75 µm long, and TRKD's driver
+0.5 µm and 1 µm. Each alone, stress gave -74.3 mV at ss_hot and -92.7 mV at ss_cold (pull-up
+only), and -50.4 mV at tt and -40.3 mV at ff_hot (both changes); with both, -55.3 mV at ss_cold
+and -43.8 mV at ss_hot. tran with both changes gave the tt codes at ff_hot and at ss_cold
+(51, 971, 182, 840, 314, 708, 445, 577), so the top-plate dips stay mended (``signoff sim
+signoff/reecap.toml tran --corner ff_hot,ss_cold`` and ``stress --corner ...`` on these circuits).
