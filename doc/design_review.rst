@@ -136,3 +136,28 @@ and the bench or test that covers it, and its state with the run that gave the f
        which comp_core each bench simulated.
      - comp, comp_offset run folders
      - STATE_R16
+   * - B1
+     - Found in the stress bench: with VIN near VREF the boosted gate falls only with the well, so the
+       input switches open 1.2 to 2.6 ns after the sampling edge while the ground switches close,
+       and the input is pulled 70 to 110 mV down through its 100 ohm source.
+     - moderate
+     - None yet. The top plates are open by then, so the sample holds; a longer shared hold in
+       phase_gen, or a discharge path for the gate that does not rely on the well, would mend it.
+     - stress (lead_ns, and the input's dip in the raw file)
+     - STATE_B1
+   * - B2
+     - Found in the stress bench: at each track start the cleared register puts the N arms on VREF
+       for about 0.5 ns before TRKD opens them; they then float near VREF, 80 mV under VDD at ss.
+     - moderate
+     - None yet: the controller or phase_gen must hold the N arms' drive until TRKD rises.
+     - stress (own row stress_headroom)
+     - STATE_B2
+   * - B3
+     - Found at a crossing: the comparator benches found no operating point at ss, -40 C and
+       1.32 V, and in 6 of 78 offset samples at ss_cold and ff_hot; a failed search step steered
+       the offset search.
+     - serious for the benches
+     - Both benches start from power-up and need no operating point; the offset is printed only
+       when every search step simulated.
+     - comp (own row comp_tdec_cold_high), comp_offset
+     - STATE_B3

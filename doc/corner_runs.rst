@@ -1,5 +1,11 @@
+Runs outside CI
+===============
+
+These runs are too long or too many for CI, or sweep corners that CI does not sign off. Each was
+run once, with the command given, and its results, failures too, stand here.
+
 Corner crossings
-================
+----------------
 
 The four corners that CI signs off pair slow MOS with the low supply and fast MOS with the high
 supply, and the passives with the MOS. The specification's ranges (1.08 to 1.32 V, -40 to 125 C)
@@ -46,12 +52,14 @@ VREF is 1.0 V at every corner. The benches are the comparator's decision-time be
 cell and common-mode reference (bias_vcm) and the sampling network's stress bench (stress).
 
 Results
--------
+~~~~~~~
 
-Figures from the schematic. comp and stress ran at commit 090f456; bias_vcm ran again after the
-divider's mend below (``signoff sim sweeps/crossings.toml bias_vcm`` at the same corners). The rows
-are those of the project's configuration, and the stress bench's figures without a row are given
-as well.
+Figures from the schematic, with the comparator core as drawn at the time of the run only where
+said. comp and stress ran at commit 090f456, before the comparator core was drawn, before the hold
+logic moved into phase_gen and before the driver and TRKD changes; bias_vcm ran again after the
+divider's mend below (``signoff sim sweeps/crossings.toml bias_vcm`` at the same corners). The
+stress figures at the crossings were not made again on the final circuits. The rows are those of
+the project's configuration, and the stress bench's figures without a row are given as well.
 
 .. list-table::
    :header-rows: 1
@@ -123,13 +131,16 @@ as well.
      - 0.01
 
 What failed
------------
+~~~~~~~~~~~
 
-The comparator bench has no value at ss_cold_high: its operating point fails (gmin and source
-stepping both fail, with a wild iterate reported in the rppd of comp_phases) and the transient
-stops, so comp_tdec is not measured there. The deck then prints zeros for tdec_ns and tint_ns;
-signoff reports the run as void and the row as not measured. The comparator's blocks and bench are
-not mended here, and the case stays open.
+The comparator bench had no value at ss_cold_high: its operating point failed (gmin and source
+stepping both failed, with a wild iterate reported in the rppd of comp_phases) and the transient
+stopped, so comp_tdec was not measured there. The deck printed zeros for tdec_ns and tint_ns, and
+signoff reported the run as void and the row as not measured. The bench now starts from power-up
+and needs no operating point. Run again on the extracted core (``signoff sim sweeps/crossings.toml
+comp --corner ss_cold_high`` with the bench of commit a579217), it gives comp_tdec 2.92 ns, tint 2.42 ns and a noise
+estimate of 210 µV, and the case is kept as the own row comp_tdec_cold_high (ss_cold with VDD at
+1.32 V), which CI runs.
 
 stress_headroom misses at every crossing, as it does at the four corners of CI, for the causes given
 in the design failure notes (the bootstrap's enable kicks and the well): the worst device at each
@@ -144,3 +155,38 @@ missed at ss_cold (1.11 %) and ss_hot (1.07 %), where the divider's header drop 
 0.7 to 0.8 % under VDD/3 (0.54 to 0.98 % low at the crossings). The bottom resistor of each leg is
 now 1.1 % longer: the settled error is within 0.4 % and the error at release within 0.5 % at the
 four corners of CI and the four crossings.
+
+Comparator offset at the slow-cold and fast-hot corners
+-------------------------------------------------------
+
+The offset row holds 40 fixed-seed samples at tt. The same 40 samples were run once at ss_cold and
+ff_hot on the extracted core, with ``make offset-corners`` (``signoff sim signoff/reecap.toml
+comp_offset --corner ss_cold,ff_hot --samples 40 -j 2``, commit bb83666). Every sample simulated
+the extracted comp_core and printed its offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma
+     - Mean
+     - Lowest
+     - Highest
+   * - tt (the row's own run, for comparison)
+     - 1.30 mV
+     -
+     - -4.28 mV
+     - 2.42 mV
+   * - ss_cold
+     - 1.17 mV
+     - 0.02 mV
+     - -3.85 mV
+     - 2.28 mV
+   * - ff_hot
+     - 1.55 mV
+     - 0.17 mV
+     - -4.75 mV
+     - 2.80 mV
+
+Both sigmas are under the 3.5 mV that the plan allots, so neither is a design finding. The tt line
+is ``signoff sim signoff/reecap.toml comp_offset --corner tt -j 2`` at the same commit.

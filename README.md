@@ -76,30 +76,43 @@ cycles.
 
 ## Set-up
 
-The tools come with the machine: ngspice 45, Verilator, Icarus Verilog, Yosys and `signoff`, the
-project's sign-off tool. Two commands do all the set-up and run the main checks:
+The tools come with the machine: ngspice 45, Verilator, Icarus Verilog, Yosys, KLayout, Magic,
+Netgen and `signoff`, the project's sign-off tool. Two commands do all the set-up and run the main
+checks:
 
 ```
-make tran          # builds the controller library, then converts the eight DC inputs at tt
+make tran          # builds the controller library, draws the comparator core, converts the eight DC inputs at tt
 make test          # installs the Python packages into .venv, then runs the pytest cases
 ```
 
-`.ci/run` installs the system packages, calls `make test`, then runs `signoff run signoff/reecap.toml`
-and prints the pending list. A clean clone took 33 minutes on 8 cores, most of it the four
-corners of tran (about 30 minutes each, run side by side).
-`make comp` and `make wake` run their benches (at tt unless
-`CORNER=` names another corner), and `make rtl-bench` runs the controller's bench. Only a last line of
-`SIGNOFF PASS` from `signoff run signoff/reecap.toml` is signed off. What is not met yet is listed in
+`.ci/run` checks for the system tools, calls `make test` and `make gds`, then runs
+`signoff run` on both configurations, `signoff/reecap.toml` (kind models, the whole converter) and
+`signoff/comp_core.toml` (kind analog, the drawn comparator core), and prints the pending list.
+Only a last line of `SIGNOFF PASS` from each is signed off. What is not met yet is listed in
 `signoff/pending`.
+
+| target | what it runs |
+|---|---|
+| `make tran`, `make wake`, `make stress`, `make bias_vcm` | one bench at `CORNER` (tt by default) |
+| `make comp` | decision time and the 40 offset samples at `CORNER` |
+| `make gds` | draws `build/layout/comp_core.gds` |
+| `make layout` | draws, extracts, runs comp on the extracted core at tt, measures LU.b and the wide-line spacing, redraws `doc/comp_core_layout.png` |
+| `make offset-corners` | the 40 offset samples at ss_cold and ff_hot, outside CI |
+| `make crossings` | comp, bias_vcm and stress at the crossings of the supply and temperature ranges, outside CI |
+| `make rtl-bench` | the controller's self-checking bench in Icarus |
+
+The runs outside CI and their results are in `doc/corner_runs.rst`.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; leaves and the parents comparator, adc_core and reecap |
+| layout/ | the comparator core's KLayout script, its picture and the own rule measurement |
 | rtl/ | sar_ctrl, its d_cosim wrapper and its bench |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, and the script that types out the stress bench's controller sequence |
 | reecap/ | Python measurement package |
-| tests/ | pytest cases and the planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table and failure notes |
+| tests/ | pytest cases, the layouts they write (tests/cases) and the planted faults |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| sweeps/ | the configuration of the crossings, outside CI |
+| doc/ | design review table, failure notes, runs outside CI, layout picture |
