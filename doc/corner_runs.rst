@@ -54,12 +54,10 @@ cell and common-mode reference (bias_vcm) and the sampling network's stress benc
 Results
 ~~~~~~~
 
-Figures from the schematic, with the comparator core as drawn at the time of the run only where
-said. comp and stress ran at commit 090f456, before the comparator core was drawn, before the hold
-logic moved into phase_gen and before the driver and TRKD changes; bias_vcm ran again after the
-divider's mend below (``signoff sim sweeps/crossings.toml bias_vcm`` at the same corners). The
-stress figures at the crossings were not made again on the final circuits. The rows are those of
-the project's configuration, and the stress bench's figures without a row are given as well.
+Figures from the schematic, with the comparator core extracted from its layout, from ``make
+crossings JOBS=5`` at commit f026c0c. The rows are those of the project's configuration; the
+stress bench's figures without a row are given as well. ``make crossings`` ends with an error,
+because stress_headroom misses at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -70,12 +68,12 @@ the project's configuration, and the stress bench's figures without a row are gi
      - ss_hot_bcs
      - ff_cold_wcs
    * - comp.tdec_ns (comp_tdec, at most 5)
-     - no value
+     - 2.92
      - 2.49
-     - 3.41
+     - 3.43
      - 2.56
    * - comp.i_static_ua
-     - no value
+     - 31.3
      - 31.6
      - 29.6
      - 33.4
@@ -104,51 +102,53 @@ the project's configuration, and the stress bench's figures without a row are gi
      - 51.9
      - 3.93
      - 0.23
-   * - bias_vcm.i_pd_bias_na
-     - 0.003
-     - 19.0
-     - 0.62
-     - 0.05
    * - stress.headroom_mv (stress_headroom, at least 0)
-     - -58.5
-     - -30.5
-     - -41.6
-     - -48.9
+     - -62.7
+     - -44.8
+     - -43.4
+     - -55.5
+   * - device that sets the headroom
+     - xbp.xen_nor_p3, gate to source
+     - xcn.xin8, source to bulk
+     - xcn.xin8, source to bulk
+     - xbp.xen_nor_p3, gate to source
    * - stress.gate_overdrive_v (GATE over VIN + 0.85 VDD)
-     - 0.066
-     - 0.014
-     - 0.029
-     - 0.055
+     - 0.065
+     - 0.012
+     - 0.028
+     - 0.054
    * - stress.lead_ns (input gate falling after the top plates open)
-     - 0.64
-     - 0.77
-     - 1.12
-     - 0.47
+     - 0.57
+     - 0.69
+     - 1.01
+     - 0.42
    * - stress.top_settle_mv
-     - 0.02
-     - 0.02
+     - 0.03
+     - 0.01
      - 0.47
      - 0.01
+
+The row comp_tdec_cold_high sets VDD to 1.32 V, so the crossings run it at 1.32 V at each of
+their corners as well (2.92, 2.19, 2.62 and 2.56 ns).
 
 What failed
 ~~~~~~~~~~~
 
-The comparator bench had no value at ss_cold_high: its operating point failed (gmin and source
-stepping both failed, with a wild iterate reported in the rppd of comp_phases) and the transient
-stopped, so comp_tdec was not measured there. The deck printed zeros for tdec_ns and tint_ns, and
-signoff reported the run as void and the row as not measured. The bench now starts from power-up
-and needs no operating point. Run again on the extracted core (``signoff sim sweeps/crossings.toml
-comp --corner ss_cold_high`` with the bench of commit a579217), it gives comp_tdec 2.92 ns, tint 2.42 ns and a noise
-estimate of 210 µV, and the case is kept as the own row comp_tdec_cold_high (ss_cold with VDD at
-1.32 V), which CI runs.
+A first run, at commit 090f456 (before the comparator core was drawn and before the hold logic
+moved into phase_gen), found no value for the comparator at ss_cold_high: its operating point
+failed (gmin and source stepping both failed, with a wild iterate reported in the rppd of
+comp_phases) and the transient stopped. The deck printed zeros for tdec_ns and tint_ns, and signoff
+reported the run as void and the row as not measured. The bench now starts from power-up and
+needs no operating point, and that case is kept as the own row comp_tdec_cold_high (ss_cold with
+VDD at 1.32 V), which CI runs.
 
 stress_headroom misses at every crossing, as it does at the four corners of CI, for the causes given
-in the design failure notes (the bootstrap's enable kicks and the well): the worst device at each
-crossing is an inner node of the enable NOR lifted over VDD (xen_nor_p3 or xen_nor_p2, gate to
-source).
+in the design failure notes: at the cold crossings an inner node of the bootstrap's enable NOR is
+lifted over VDD, and at the hot ones the bottom plate of arm 8 on the N side rises over VDD above
+its well on VSS.
 
-The input gate falls 0.47 ns after the top plates open at ff_cold_wcs, under the 0.5 ns that the
-budget of phase_gen asks at ff_hot. It is not a row, and the top plates still open first.
+The input gate falls 0.42 ns after the top plates open at ff_cold_wcs, under the 0.5 ns that the
+plan asks of phase_gen at ff_hot. It is not a row, and the top plates still open first.
 
 Every row of the bias cell and VCM holds at the crossings. At the corners of CI, vcm_release first
 missed at ss_cold (1.11 %) and ss_hot (1.07 %), where the divider's header drop put the settled VCM
@@ -190,3 +190,41 @@ the extracted comp_core and printed its offset.
 
 Both sigmas are under the 3.5 mV that the plan allots, so neither is a design finding. The tt line
 is ``signoff sim signoff/reecap.toml comp_offset --corner tt -j 2`` at the same commit.
+
+Bench times
+-----------
+
+Times of one run a corner, from the run folders' files, with every corner of a bench run side by
+side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Clean-clone CI before the hold moved
+     - This design's before run (9 to 11 runs on 8 cores)
+     - Clean-clone CI at fd2ad47
+   * - tran
+     - 32 to 34 min
+     - 49.3 to 51.4 min
+     - 19.6 (ss_hot), 20.2 (ff_hot), 21.2 (tt), 22.4 min (ss_cold)
+   * - wake
+     - 18 to 19 min
+     - 26.2 min (tt)
+     - 9.2 to 10.0 min
+   * - stress
+     - 8 min
+     -
+     - 4.5 to 4.8 min
+   * - whole CI
+     - 30 to 36 min
+     -
+     - 25 min
+
+The before run is ``signoff sim signoff/reecap.toml tran --corner tt,ss_cold,ss_hot,ff_hot -j 4``
+and ``wake --corner tt`` at commit 086e724, with other runs beside them. The last column is
+``bash .ci/run`` in a clean clone with an empty HOME; for its last 8 minutes ``make crossings
+JOBS=5`` ran beside it. Measured like for like, the shared hold cut tran's analysis time by 19 %
+(the same 30 cycles at tt side by side) and the shorter wake bench its time points by 15 %.
+tran's transistor codes are the same at the four corners before and after (51, 971, 182, 840,
+314, 708, 445, 577). tran stays above the 20 minutes aimed at, at tt and ss_cold.
