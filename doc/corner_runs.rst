@@ -226,5 +226,6 @@ and ``wake --corner tt`` at commit 086e724, with other runs beside them. The las
 ``bash .ci/run`` in a clean clone with an empty HOME; for its last 8 minutes ``make crossings
 JOBS=5`` ran beside it. Measured like for like, the shared hold cut tran's analysis time by 19 %
 (the same 30 cycles at tt side by side) and the shorter wake bench its time points by 15 %.
-tran's transistor codes are the same at the four corners before and after (51, 971, 182, 840,
-314, 708, 445, 577). tran stays above the 20 minutes aimed at, at tt and ss_cold.
+tran's transistor codes are the same before and after at tt, ss_cold and ss_hot (51, 971, 182,
+840, 314, 708, 445, 577); at ff_hot the -0.9 V code moved from 52 to 51 with the top-plate mend,
+which brought it to tt's. tran stays above the 20 minutes aimed at, at tt and ss_cold.

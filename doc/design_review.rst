@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by reading the specification, 
 kit's model files. A second round, after the first build, read the plan's section on the model, the
 layout and the flow against the specification and the locked limits. Each case below held for the
 design it was found on, except R16. The table gives the failing case, its severity, the fix taken
-and the bench or test that covers it, and its state with the run that gave the figure.
+and the bench or test that covers it, and its state with the run that gave the figure. B1 to B3
+were found while building and running the design, not by the review.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +25,13 @@ and the bench or test that covers it, and its state with the run that gave the f
      - The DAC driver holds the reference and ground switches off while the hold signal is high;
        the dummies use the same driver with D low.
      - tran (rows adc_codes, adc_codes_tt)
-     - STATE_R1
+     - met: adc_codes 0.5 LSB at every corner (clean-clone CI at fd2ad47)
    * - R2
      - Bridges at their default levels drive 1.0 V, leaving PMOS gates half on at 1.32 V.
      - serious
      - Output bridges drive the rails of VDD with 50 ps edges; input thresholds are 0.3 and 0.7 of VDD.
      - tran (own row bridge_levels)
-     - STATE_R2
+     - met: bridged outputs within 2.2e-13 mV of their rails (clean-clone CI at fd2ad47)
    * - R3
      - Power-down entered out of order shorts the input or leaves the top plates floating below
        ground.
@@ -38,38 +39,38 @@ and the bench or test that covers it, and its state with the run that gave the f
      - phase_gen orders the entry: boosted gates low, then top-plate switches onto VCM, then the
        bottom plates to VSS.
      - stress (own row stress_headroom), power-down mid-track and mid-conversion
-     - STATE_R3
+     - open: the entry is ordered, but stress_headroom misses (-55.3 mV at ss_cold (clean-clone CI at fd2ad47)) and is pending
    * - R4
      - The top-plate switch leaks during the MSB trial at 125 C when the top plate dips below VSS.
      - serious
      - The switch is sized for settling only, as a stack of two NMOS in series beside a PMOS.
      - tran at ss_hot and ff_hot (row adc_codes); the leakage bench
-     - STATE_R4
+     - met: adc_codes 0.5 LSB at ss_hot and ff_hot (clean-clone CI at fd2ad47); leakage against V_top in the leakage bench (benches/top_leak.sp)
    * - R5
      - A divider of 10 uA cannot settle VCM during the first track after wake.
      - serious
      - vcm_gen adds a low-resistance leg while the controller holds WAKE high.
      - wake (own row wake_vcm)
-     - STATE_R5
+     - met: wake_vcm at most 0.55 % (tt), vcm_release at most 0.50 % (clean-clone CI at fd2ad47)
    * - R6
      - The input switch sees VIN plus VDD from gate to bulk on every track.
      - serious
      - The bootstrap switches the input switches' bulk to VIN on track and to VSS otherwise.
      - stress (own row stress_headroom)
-     - STATE_R6
+     - open: gate to bulk at most 26 mV over the supply, at power-down entered mid-track at ss_cold (stress, before the last driver change); stress_headroom pending
    * - R7
      - A DAC arm made as one scaled plate misses its ratio by the plate's edge term (DNL of 2.8 LSB).
      - serious
      - Arm i is 2^i unit capacitors, each its own instance.
      - tran (row adc_codes); the model's DNL once the model exists
-     - STATE_R7
+     - arms built of unit instances; adc_codes met (clean-clone CI at fd2ad47); the model's DNL is pending with the model
    * - R8
      - Without pre-gain the comparator misses its decision-time and offset budgets.
      - serious
      - Two phases: the NMOS latch is released first and the PMOS strobe about 1 ns later.
      - comp (row comp_tdec, both configurations), comp_offset (row comp_offset), on the extracted
        core
-     - STATE_R8
+     - met on the extracted core: comp_tdec 3.92 ns at ss_cold, comp_offset sigma 1.30 mV at tt (clean-clone CI at fd2ad47); 1.17 mV at ss_cold and 1.55 mV at ff_hot (make offset-corners)
    * - R9
      - A full-scale step between samples lifts a top plate about 1 V above VCM, where one NMOS
        top-plate switch only slews, leaving about 4 LSB at the sampling edge at ss_cold; DC benches
@@ -80,7 +81,7 @@ and the bench or test that covers it, and its state with the run that gave the f
        code.
      - tran (own row step_recovery); stress prints the top-plate error at the sampling edge after
        its 1 V step
-     - STATE_R9
+     - met: step_recovery 0 LSB at every corner (clean-clone CI at fd2ad47)
    * - R10
      - No row holds the model to the transistor codes, so codes bent by 1.9 LSB pass adc_codes while a
        model without that effect passes sndr.
@@ -88,21 +89,21 @@ and the bench or test that covers it, and its state with the run that gave the f
      - Locked row model_agreement: the model's codes against the transistor codes of the same eight
        inputs, at most 1 LSB at every corner, a missing code failing.
      - tran (row model_agreement)
-     - STATE_R10
+     - pending: the model is not built, so model_agreement is not measured
    * - R11
      - Whether DOUT survives power-down was left open, and PD is the controller's only reset.
      - moderate
      - PD clears DOUT and DRDY asynchronously. DOUT is valid from one DRDY pulse to the next while PD
        is low, so a user captures it before raising PD.
      - rtl (row rtl_bench)
-     - STATE_R11
+     - met: rtl_bench 0 failures (clean-clone CI at fd2ad47)
    * - R12
      - A memoryless leakage term in the model misses the transistors' ff_hot codes: charge leaked in
        the first trials stays on the plate to the LSB decision (model 972 against transistors 970).
      - serious
      - The model keeps each side's leaked charge from trial to trial, to the end of the conversion.
      - model_agreement at ff_hot
-     - STATE_R12
+     - pending with the model; the leakage bench gives the current against V_top down to -0.4 V, which the model's leaked charge needs since most of it flows in the dips at each bit step
    * - R13
      - The SNDR budget leaves out top-plate leakage: the +-0.9 V codes move 1.4 LSB at ff_hot, and a
        sine near full scale drives the plate to about -0.03 V, where the error grows (about 53.7 dB
@@ -111,7 +112,7 @@ and the bench or test that covers it, and its state with the run that gave the f
      - A leakage line in the budget, and the top-plate leakage lowered until the ff_hot +-0.9 V codes
        are within 0.3 LSB of tt's.
      - tran at ff_hot against tt (rows adc_codes, model_agreement); sndr at ff_hot
-     - STATE_R13
+     - met for the transistors: the ff_hot codes equal tt's at all eight inputs (clean-clone CI at fd2ad47), after the ground switches were made to close later (dips below VSS cut from -0.33 to -0.22 V); sndr pending with the model
    * - R14
      - CI passes 30 minutes once the model, its faults and the flow land (tran 32 to 34 minutes a
        corner, wake 18 to 19, with 8 cores busy).
@@ -119,7 +120,7 @@ and the bench or test that covers it, and its state with the run that gave the f
      - Hold logic shared once in phase_gen, a shorter wake bench, circuit faults aimed at short
        benches only.
      - the time that .ci/run prints
-     - STATE_R14
+     - partly met: CI took 25 minutes (clean-clone CI at fd2ad47), tran 19.6 to 22.4 minutes a corner (aim 20), wake 9.2 to 10.0 (aim 12)
    * - R15
      - A post cannot run the model's block simulations at the corner, since only a command bench gets
        the corner's header and netlist.
@@ -127,7 +128,7 @@ and the bench or test that covers it, and its state with the run that gave the f
      - tran becomes a command bench with the leaf cells in its cell list and writes the whole-ADC
        deck and the block decks itself.
      - model_agreement
-     - STATE_R15
+     - pending with the model: tran is still a deck with a post
    * - R16
      - Read kind models as taking no layout key for comp_core (wrong: the key is accepted, and a cell
        without a layout is simulated from its schematic).
@@ -135,7 +136,7 @@ and the bench or test that covers it, and its state with the run that gave the f
      - comp_core has its layout key in the models configuration; the run folders' netlists show
        which comp_core each bench simulated.
      - comp, comp_offset run folders
-     - STATE_R16
+     - closed: the run folders' cells.spice hold the comp_core extracted by Magic and no other comp_core
    * - B1
      - Found in the stress bench: with VIN near VREF the boosted gate falls only with the well, so the
        input switches open 1.2 to 2.6 ns after the sampling edge while the ground switches close,
@@ -144,14 +145,14 @@ and the bench or test that covers it, and its state with the run that gave the f
      - None yet. The top plates are open by then, so the sample holds; a longer shared hold in
        phase_gen, or a discharge path for the gate that does not rely on the well, would mend it.
      - stress (lead_ns, and the input's dip in the raw file)
-     - STATE_B1
+     - open: not mended; recorded in the failure notes
    * - B2
      - Found in the stress bench: at each track start the cleared register puts the N arms on VREF
        for about 0.5 ns before TRKD opens them; they then float near VREF, 80 mV under VDD at ss.
      - moderate
      - None yet: the controller or phase_gen must hold the N arms' drive until TRKD rises.
      - stress (own row stress_headroom)
-     - STATE_B2
+     - open: not mended; it sets part of stress_headroom
    * - B3
      - Found at a crossing: the comparator benches found no operating point at ss, -40 C and
        1.32 V, and in 6 of 78 offset samples at ss_cold and ff_hot; a failed search step steered
@@ -160,4 +161,4 @@ and the bench or test that covers it, and its state with the run that gave the f
      - Both benches start from power-up and need no operating point; the offset is printed only
        when every search step simulated.
      - comp (own row comp_tdec_cold_high), comp_offset
-     - STATE_B3
+     - mended: comp_tdec_cold_high 2.92 ns (clean-clone CI at fd2ad47); all 80 offset samples at ss_cold and ff_hot simulated every step

@@ -25,37 +25,48 @@ comparator's plus input is top_n, so a high decision keeps the bit under trial.
 
 ## Results
 
-Every figure below was simulated on the schematic in ngspice and is the worst over the corners
-named. The runs are `signoff sim signoff/reecap.toml BENCH --corner LIST`, made at the commit that
-last changed this table: comp and comp_offset at tt, comp at the other three corners, tran and
-stress at all four, wake at all four. The comparator rows ask for the extracted core, which is not
-drawn yet, so they stand on the schematic. The model's row is not built. The CI run of
-`signoff run signoff/reecap.toml` makes them all again and prints them.
+Every figure below was simulated in ngspice by the clean-clone CI run of `.ci/run` at commit fd2ad47
+and is the worst over the corners named. The comparator rows run on the comparator core extracted
+from its layout (`layout/comp_core.py`, 21.1 by 31.3 µm), with the rest of the comparator on the
+schematic; every other row runs on the schematic. signoff's table labels the comparator rows
+"schematic", because the comparator's other blocks are not drawn; the run folders' netlists hold
+the extracted core. The model's rows are not built.
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| comp_tdec | at most 5 ns | 3.92 ns at ss_cold (2.68 tt, 3.70 ss_hot, 2.18 ff_hot) | all four | comp |
-| comp_offset | sigma at most 5 mV | 1.09 mV over 40 fixed-seed samples (-1.85 to +2.48 mV) | tt | comp_offset |
-| adc_codes | at most 2 LSB | 1.375 LSB at ff_hot (0.5 at the other three) | all four | tran |
+| comp_tdec | at most 5 ns | 3.92 ns at ss_cold (2.70 tt, 3.73 ss_hot, 2.19 ff_hot) | all four | comp |
+| comp_offset | sigma at most 5 mV | 1.30 mV over 40 fixed-seed samples (-4.28 to +2.42 mV) | tt | comp_offset |
+| adc_codes, adc_codes_tt | at most 2 LSB | 0.5 LSB at every corner | all four, tt | tran |
 | wake_time | at most 1000 ns | 771.8 ns at every corner (the frame sets it) | all four | wake |
-| pd_current | at most 5 uA | 3.27 uA (0.029 uA at tt) | ff_hot | wake |
-| power | at most 350 uW | 68.2 uW | tt | tran |
-| sndr | at least 54 dB | not built: the model is pending | all four | model |
+| pd_current | at most 5 uA | 2.63 uA | ff_hot | wake |
+| power | at most 350 uW | 67.8 uW | tt | tran |
+| rtl_bench | 0 failures | 0 | none (logic) | rtl |
+| sndr, model_agreement | | not built: the model is pending | all four | model, tran |
+| flow rows | | not built: the controller's flow is pending | none (logic) | flow |
+
+In `signoff/comp_core.toml` the drawn core passes DRC, LVS and extraction (46 fF of wiring), and
+comp_tdec on it alone is 3.92 ns at ss_cold.
 
 Own rows of the project:
 
 | row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| stress_headroom | at least 0 mV | -93.2 mV at ff_hot, unmet and pending | all four | stress |
+| stress_headroom | at least 0 mV | -55.3 mV at ss_cold (-50.4 tt, -43.8 ss_hot, -40.3 ff_hot), unmet and pending | all four | stress |
+| comp_tdec_cold_high | at most 5 ns | 2.92 ns | ss_cold at 1.32 V | comp |
 | bridge_levels | at most 20 mV | 0.0 mV | all four | tran |
 | step_recovery | at most 1 LSB | 0 LSB | all four | tran |
-| wake_vcm | at most 1 % | 0.48 % at tt (0.34 ss_cold, 0.29 ss_hot, 0.20 ff_hot) | all four | wake |
-| rtl_bench | 0 failures | 0 over 1280 conversions and 75241 pin checks | none (logic) | rtl |
+| wake_vcm | at most 1 % | 0.55 % at tt (0.40 ss_cold, 0.35 ss_hot, 0.26 ff_hot) | all four | wake |
+| bias_current | -15 to 15 % | 10.4 % at ff_hot | all four | bias_vcm |
+| bias_up | at most 100 ns | 8.2 ns at ss_cold | all four | bias_vcm |
+| vcm_ratio | -1 to 1 % | 0.13 % at tt | all four | bias_vcm |
+| vcm_release | at most 1 % | 0.50 % at ff_hot | all four | bias_vcm |
+| vcm_pd_current | at most 100 nA | 56.4 nA at ff_hot | all four | bias_vcm |
 
-The comparator's input-referred noise from `make comp` is an estimate from .noise of the core held
-in its integration phase, since ngspice has no periodic noise analysis: 274 uV rms at tt and
-382 uV at ff_hot. tran's power at tt includes VREF and excludes the controller and the bench's
-bias current.
+The eight codes of tran are 51, 971, 182, 840, 314, 708, 445 and 577 at every corner. The
+comparator's input-referred noise from `make comp` is an estimate from .noise of the core held in
+its integration phase, since ngspice has no periodic noise analysis: 274 uV rms at tt, 179 uV at
+ss_cold, 303 uV at ss_hot and 382 uV at ff_hot. tran's power at tt includes VREF and excludes the
+controller and the bench's bias current.
 
 ## Pins
 
