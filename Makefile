@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/layout/comp_core.gds
 
-.PHONY: all tran comp wake stress bias_vcm offset-corners crossings test ci gds layout
+.PHONY: all tran comp wake stress bias_vcm offset-corners crossings top-leak test ci gds layout
 
 all: cosim
 
@@ -41,6 +41,11 @@ bias_vcm: gds
 CROSSINGS ?= ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
 crossings: benches/stress_sequence.sp gds
 	$(SIGNOFF) sim sweeps/crossings.toml comp bias_vcm stress --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+# current into a top plate against its voltage, a table in the run's log, outside CI
+top-leak: gds
+	-$(SIGNOFF) sim sweeps/crossings.toml top_leak --corner $(CORNER) --out build/top_leak
+	@grep -A60 '^Index' build/top_leak/spec/top_leak/$(CORNER)/run.log
 
 # the measurement's own packages, in a venv of the project
 $(VENV)/bin/pytest: requirements.txt

@@ -100,7 +100,8 @@ make test          # installs the Python packages into .venv, then runs the pyte
 `signoff run` on both configurations, `signoff/reecap.toml` (kind models, the whole converter) and
 `signoff/comp_core.toml` (kind analog, the drawn comparator core), and prints the pending list.
 Only a last line of `SIGNOFF PASS` from each is signed off. What is not met yet is listed in
-`signoff/pending`.
+`signoff/pending`. A clean clone took 25 minutes on 8 cores, most of it the four corners of tran
+(20 to 22 minutes each, run side by side).
 
 | target | what it runs |
 |---|---|
@@ -111,6 +112,7 @@ Only a last line of `SIGNOFF PASS` from each is signed off. What is not met yet 
 | `make offset-corners` | the 40 offset samples at ss_cold and ff_hot, outside CI |
 | `make crossings` | comp, bias_vcm and stress at the crossings of the supply and temperature ranges, outside CI |
 | `make rtl-bench` | the controller's self-checking bench in Icarus |
+| `make top-leak` | the current into a top plate against its voltage at `CORNER`, outside CI |
 
 The runs outside CI and their results are in `doc/corner_runs.rst`.
 
