@@ -120,7 +120,7 @@ were found while building and running the design, not by the review.
      - Hold logic shared once in phase_gen, a shorter wake bench, circuit faults aimed at short
        benches only.
      - the time that .ci/run prints
-     - partly met: CI took 25 minutes (clean-clone CI at fd2ad47), tran 19.6 to 22.4 minutes a corner (aim 20), wake 9.2 to 10.0 (aim 12)
+     - partly met: clean-clone CI took 25 minutes at fd2ad47 (tran 19.6 to 22.4 minutes a corner against the 20 aimed at, wake 9.2 to 10.0 against 12) and 32 minutes at e2eff00 (tran 26.2 to 28.3, wake 11.9 to 12.8)
    * - R15
      - A post cannot run the model's block simulations at the corner, since only a command bench gets
        the corner's header and netlist.

@@ -100,8 +100,8 @@ make test          # installs the Python packages into .venv, then runs the pyte
 `signoff run` on both configurations, `signoff/reecap.toml` (kind models, the whole converter) and
 `signoff/comp_core.toml` (kind analog, the drawn comparator core), and prints the pending list.
 Only a last line of `SIGNOFF PASS` from each is signed off. What is not met yet is listed in
-`signoff/pending`. A clean clone took 25 minutes on 8 cores, most of it the four corners of tran
-(20 to 22 minutes each, run side by side).
+`signoff/pending`. Two clean-clone runs took 25 and 32 minutes on 8 cores, most of it the four corners of
+tran (20 to 22 and 26 to 28 minutes each, run side by side).
 
 | target | what it runs |
 |---|---|
