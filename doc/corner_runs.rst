@@ -203,23 +203,23 @@ side.
    * - Bench
      - Clean-clone CI before the hold moved
      - This design's before run (9 to 11 runs on 8 cores)
-     - Clean-clone CI at fd2ad47
+     - Clean-clone CI at fd2ad47, and at e2eff00
    * - tran
      - 32 to 34 min
      - 49.3 to 51.4 min
-     - 19.6 (ss_hot), 20.2 (ff_hot), 21.2 (tt), 22.4 min (ss_cold)
+     - 19.6 (ss_hot), 20.2 (ff_hot), 21.2 (tt), 22.4 min (ss_cold); 26.2 to 28.3 min
    * - wake
      - 18 to 19 min
      - 26.2 min (tt)
-     - 9.2 to 10.0 min
+     - 9.2 to 10.0 min; 11.9 to 12.8 min
    * - stress
      - 8 min
      -
-     - 4.5 to 4.8 min
+     - 4.5 to 4.8 min; 5.9 to 6.5 min
    * - whole CI
      - 30 to 36 min
      -
-     - 25 min
+     - 25 min; 32 min
 
 The before run is ``signoff sim signoff/reecap.toml tran --corner tt,ss_cold,ss_hot,ff_hot -j 4``
 and ``wake --corner tt`` at commit 086e724, with other runs beside them. The last column is
@@ -228,4 +228,5 @@ JOBS=5`` ran beside it. Measured like for like, the shared hold cut tran's analy
 (the same 30 cycles at tt side by side) and the shorter wake bench its time points by 15 %.
 tran's transistor codes are the same before and after at tt, ss_cold and ss_hot (51, 971, 182,
 840, 314, 708, 445, 577); at ff_hot the -0.9 V code moved from 52 to 51 with the top-plate mend,
-which brought it to tt's. tran stays above the 20 minutes aimed at, at tt and ss_cold.
+which brought it to tt's. The second clean-clone run, on the same circuits with only documents and configuration outside
+CI changed, gave the same figures. tran stays above the 20 minutes aimed at.
