@@ -1,4 +1,4 @@
-"""Post of the tran bench: codes against ideal, step recovery, power and bridged levels."""
+"""Measurements of the tran bench: codes against ideal, step recovery, power and bridged levels."""
 
 import numpy as np
 
@@ -40,10 +40,8 @@ def bridge_error(vectors, vdd):
     return worst
 
 
-def main():
-    folder = run_folder()
-    vdd = environment_value("SIGNOFF_VDD")
-    vref = environment_value("SIGNOFF_VREF")
+def measure(folder, vdd, vref):
+    """Print tran's figures from tran.raw in folder; return the 8 dc input levels and their codes."""
     vectors = load(folder, "tran.raw")
     time = vectors["time"]
 
@@ -81,6 +79,11 @@ def main():
               + average(time, signal(vectors, "vref_source") * supply_current(vectors, "vref"), start, stop))
     emit("power_uw", power * 1e6)
     emit("bridge_err_mv", bridge_error(vectors, vdd) * 1e3)
+    return level_inputs, dc_codes
+
+
+def main():
+    measure(run_folder(), environment_value("SIGNOFF_VDD"), environment_value("SIGNOFF_VREF"))
 
 
 if __name__ == "__main__":
