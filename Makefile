@@ -7,8 +7,9 @@ CONFIG := signoff/reecap.toml
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/layout/comp_core.gds
+SIGNOFF_OUT ?= build/signoff
 
-.PHONY: all tran comp wake stress bias_vcm offset-corners crossings top-leak test ci gds layout
+.PHONY: all tran comp wake stress bias_vcm offset-corners crossings top-leak test ci gds layout datasheet
 
 all: cosim
 
@@ -55,6 +56,10 @@ $(VENV)/bin/pytest: requirements.txt
 
 test: cosim $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
+
+# doc/datasheet.rst, its plots and the README's results, from the runs in SIGNOFF_OUT
+datasheet: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m reecap.datasheet --signoff-out $(SIGNOFF_OUT)
 
 # comparator core: draw, extract, simulate extracted at tt, own rule checks, picture
 gds: $(CORE_GDS)
