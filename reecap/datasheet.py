@@ -400,7 +400,7 @@ def entries_of(config, out, figures, status, pending):
     return entries
 
 
-def number(value, digits=4):
+def number(value, digits=5):
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
     return f"{value:.{digits}g}"
@@ -780,7 +780,7 @@ def heading(text, mark):
 def row_kind(row):
     if row.stretch:
         return "stretch"
-    return "specification" if row.locked else "own"
+    return "locked" if row.locked else "own"
 
 
 @dataclass
@@ -822,7 +822,9 @@ def summary_rows(runs, pending):
                 sources = sorted({entry.source for entry in measured})
                 source_text = "; ".join(sources)
             else:
-                figure, where, source_text = entries[0].missing if entries else "not run", "", ""
+                reason = pending_reason(pending, run.config.name, row.name)
+                figure = "not run" if reason is None else f"pending: {reason}"
+                where, source_text = "", ""
             corners = ", ".join(dict.fromkeys(entry.place for entry in entries))
             name = row.name if run.config.name == "reecap" else f"{row.name} ({run.config.name})"
             rows.append([name, row_kind(row), row.limit_text(), figure, where, corners, source_text,
@@ -858,8 +860,8 @@ def datasheet_text(runs, pending, plots, drawn, out_root):
     lines += heading("Performance", "=")
     lines += [
         "Each row is held to the limit shown by the sign-off run described under \"The run\". The figure",
-        "is the worst over the corners named; a row of kind specification is the specification's, own",
-        "rows are the project's, stretch rows gate nothing. The source says whether a figure comes from",
+        "is the worst over the corners named. Locked rows hold the specification's limits, own rows",
+        "are the project's, and stretch rows gate nothing. The source says whether a figure comes from",
         "the model, the schematic or the extracted layout: it is the netlist column of the run's figures,",
         "and \"extracted\" names a cell whose run folder holds its netlist extracted by Magic.", ""]
     lines += list_table(["row", "kind", "limit", "worst figure", "at", "corners", "source", "state"],
@@ -907,7 +909,7 @@ def datasheet_text(runs, pending, plots, drawn, out_root):
 
     spectrum = plots.get("spectrum")
     if spectrum:
-        lines += heading("Model parameters", "-")
+        lines += heading("Model parameters", "=")
         lines += [f"The model's parameters at {spectrum['figure'].where}, from the block simulations of that",
                   f"corner and sample ({spectrum['folder'].relative_to(out_root)}/model_params.csv):", ""]
         lines += list_table(["name", "value", "unit"],

@@ -298,7 +298,7 @@ def test_table_of_a_made_up_run(project):
 
     wake = table_lines(text, "wake_time")
     assert [line[1] for line in wake] == ["tt", "ff_hot"]
-    assert wake[1][2] == "700.2 ns" and wake[1][4] == "schematic, comp_core extracted"
+    assert wake[1][2] == "700.25 ns" and wake[1][4] == "schematic, comp_core extracted"
     assert wake[1][5] == "reecap/spec/wake/ff_hot"
 
     offset = table_lines(text, "comp_offset")
@@ -322,7 +322,8 @@ def test_table_of_a_made_up_run(project):
     assert readme.startswith("# made up\n\nintro\n\n" + README_START)
     assert readme.endswith(README_END + "\n\ntail\n")
     assert "old table" not in readme
-    assert "| flow_violations | specification | at most 0 | pending |" in readme
+    assert "| flow_violations | locked | at most 0 | pending: the flow is not built |" in readme
+    assert "| vcm_ratio | own | -1 to 1 % | not run |" in readme
     assert "| bias_current | own | -15 to 15 % | -12.5 % | ff_hot |" in readme
 
     for name in ("model_spectrum.png", "model_dnl_inl.png", "model_agreement.png", "wake_transient.png"):
