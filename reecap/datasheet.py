@@ -172,6 +172,7 @@ class Figure:
     at: dict
     sample: int = 0
     statistic: str = ""
+    count: int = 0
 
 
 WHERE = re.compile(
@@ -187,7 +188,7 @@ def parse_where(text):
     for item in match["at"].split():
         key, value = item.split("=", 1)
         at[key] = float(value)
-    return match["corner"], at, int(match["sample"] or 0), match["statistic"] or ""
+    return match["corner"], at, int(match["sample"] or 0), match["statistic"] or "", int(match["count"] or 0)
 
 
 def read_values(path):
@@ -215,10 +216,10 @@ def read_values(path):
         if not math.isfinite(number_value):
             raise DatasheetError(f"{path} line {line}: value {value!r} is not finite")
         try:
-            corner, at, sample, statistic = parse_where(where)
+            corner, at, sample, statistic, count = parse_where(where)
         except DatasheetError as error:
             raise DatasheetError(f"{path} line {line}: {error}") from None
-        figures.append(Figure(row, where, number_value, unit, netlist, corner, at, sample, statistic))
+        figures.append(Figure(row, where, number_value, unit, netlist, corner, at, sample, statistic, count))
     if not figures:
         raise DatasheetError(f"{path} holds a header and no figure")
     return figures
@@ -305,6 +306,8 @@ def run_folders(out, row, figure):
     bench = out / "spec" / row.bench
     if figure.statistic:
         folders = sorted(bench.glob(f"{name}_sample_*"))
+        if folders and len(folders) != figure.count:
+            raise DatasheetError(f"{row.name} at {figure.where}: {len(folders)} run folders in {bench}")
     elif figure.sample:
         folders = [bench / f"{name}_sample_{figure.sample}"]
     else:
@@ -382,6 +385,9 @@ def entries_of(config, out, figures, status, pending):
         for corner, at in expected_places(row):
             here = [figure for figure in found if figure.corner == corner and figure.at == at]
             entry = Entry(row, place_text(corner, at), here, [])
+            tags = [figure.sample for figure in here]
+            if len(tags) != len(set(tags)):
+                raise DatasheetError(f"{out}/spec/values.csv holds {row.name} at {entry.place} twice")
             if here:
                 for figure in here:
                     entry.folders += run_folders(out, row, figure)

@@ -340,8 +340,7 @@ def test_plots_pick_the_worst_sample(project):
 
 
 def figure(value, where):
-    corner, at, sample, statistic = parse_where(where)
-    return Figure("row", where, value, "", "schematic", corner, at, sample, statistic)
+    return Figure("row", where, value, "", "schematic", *parse_where(where))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -381,6 +380,7 @@ def test_empty_values_fail(project):
     ("wake_time,tt at dawn!,690.5,ns,schematic", "cannot read the place"),
     ("unknown_row,tt,1,ns,schematic", "rows that reecap's configuration lacks"),
     ("wake_time,ss_hot,690.5,ns,schematic", "a place it does not ask for"),
+    ("wake_time,ff_hot,690.5,ns,schematic", "wake_time at ff_hot twice"),
 ])
 def test_garbled_values_fail(project, line, message):
     path = project / "build/signoff/reecap/spec/values.csv"
@@ -511,4 +511,11 @@ def test_uncommitted_inputs_fail(project):
 def test_readme_markers_in_the_wrong_order_fail(project):
     (project / "README.md").write_text(f"# made up\n\n{README_END}\nold\n{README_START}\n")
     with pytest.raises(DatasheetError, match="below it"):
+        run(project)
+
+
+def test_sample_count_differs_from_run_folders(project):
+    path = project / "build/signoff/reecap/spec/values.csv"
+    path.write_text(path.read_text().replace("sigma of 3 samples", "sigma of 4 samples"))
+    with pytest.raises(DatasheetError, match="3 run folders"):
         run(project)
