@@ -96,7 +96,6 @@ class Config:
     name: str
     corners: dict
     rows: list
-    benches: dict
 
 
 def read_toml(path):
@@ -110,7 +109,7 @@ def read_toml(path):
 
 
 def load_config(project, relative):
-    """Corners, rows and benches of a configuration, its included (locked) files first."""
+    """Corners and rows of a configuration, its included (locked) files first."""
     own = read_toml(project / relative)
     included = own.get("include", [])
     if isinstance(included, str):
@@ -135,8 +134,10 @@ def load_config(project, relative):
                 minimum=spec.get("min"), maximum=spec.get("max"), samples=spec.get("samples", 0),
                 statistic=spec.get("statistic", ""), stretch=spec.get("stretch", False),
                 at=spec.get("at", {}), locked=locked))
-    benches = {bench["name"]: bench for data, _ in layers for bench in data.get("bench", [])}
-    return Config(name, corners, rows, benches)
+    for row in rows:
+        if row.minimum is None and row.maximum is None:
+            raise DatasheetError(f"row {row.name} of {relative} has no limit")
+    return Config(name, corners, rows)
 
 
 def read_pending(path):
@@ -554,11 +555,10 @@ def gather_plots(entries, out, config):
         if not path.is_file():
             raise DatasheetError(f"{path} is missing: the plot needs it")
         try:
-            vectors = read_raw(path)
-        except RawError as error:
-            raise DatasheetError(str(error)) from None
-        plots["wake"] = dict(figure=figure, folder=folder, vectors=vectors,
-                             vdd=float(config.corners[figure.corner]["vdd"]))
+            plots["wake"] = wake_trace(read_raw(path), float(config.corners[figure.corner]["vdd"]), figure.value)
+        except (RawError, ValueError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        plots["wake"].update(figure=figure, folder=folder)
     return plots
 
 
@@ -584,17 +584,24 @@ def read_parameters(path):
     return parameters
 
 
-def wake_events(vectors, vdd):
-    """Last power-down release, and the codes read after it with their times."""
-    time = vectors["time"]
+def wake_trace(vectors, vdd, wake_ns):
+    """Waveforms around the last power-down release, and the codes read after it."""
+    time = signal(vectors, "time")
     releases = crossings(time, signal(vectors, "pd_source"), vdd / 2, rising=False)
     if not len(releases):
         raise DatasheetError("wake.raw holds no power-down release")
     release = releases[-1]
     bits = [signal(vectors, f"dout{i}") for i in range(10)]
     read_times, codes = read_codes(time, bits, signal(vectors, "drdy"), vdd)
-    after = read_times > release
-    return release, read_times[after], codes[after]
+    start, stop = release - 100e-9, release + wake_ns * 1e-9 + 1100e-9
+    window = (time >= start) & (time <= stop)
+    shown = (read_times > release) & (read_times <= stop)
+    return dict(
+        nanoseconds=(time[window] - release) * 1e9,
+        pd=signal(vectors, "pd_source")[window], drdy=signal(vectors, "drdy")[window],
+        vcm=signal(vectors, "xadc.xcore.vcm")[window],
+        word=sum((bit[window] > vdd / 2).astype(int) << index for index, bit in enumerate(bits)),
+        read_ns=(read_times[shown] - release) * 1e9, codes=codes[shown])
 
 
 # plots
@@ -681,37 +688,28 @@ def draw_agreement(plot, path, pyplot):
 
 
 def draw_wake(plot, path, pyplot):
-    vectors, vdd = plot["vectors"], plot["vdd"]
-    time = vectors["time"]
-    release, read_times, codes = wake_events(vectors, vdd)
-    valid = release + plot["figure"].value * 1e-9
-    start, stop = release - 100e-9, valid + 1100e-9
-    window = (time >= start) & (time <= stop)
-    nanoseconds = (time[window] - release) * 1e9
-    word = sum((signal(vectors, f"dout{i}")[window] > vdd / 2).astype(int) << i for i in range(10))
+    nanoseconds = plot["nanoseconds"]
+    valid = plot["figure"].value
     figure, (logic, vcm, code) = pyplot.subplots(3, 1, figsize=(6.4, 4.4), sharex=True)
-    logic.plot(nanoseconds, signal(vectors, "pd_source")[window], linewidth=0.8, label="PD")
-    logic.plot(nanoseconds, signal(vectors, "drdy")[window], linewidth=0.8, label="DRDY")
+    logic.plot(nanoseconds, plot["pd"], linewidth=0.8, label="PD")
+    logic.plot(nanoseconds, plot["drdy"], linewidth=0.8, label="DRDY")
     logic.set_ylabel("V")
     logic.legend(fontsize=7, loc="center right")
-    vcm.plot(nanoseconds, signal(vectors, "xadc.xcore.vcm")[window], linewidth=0.8, color="tab:green")
+    vcm.plot(nanoseconds, plot["vcm"], linewidth=0.8, color="tab:green")
     vcm.set_ylabel("VCM (V)")
-    shown = (read_times >= start) & (read_times <= stop)
-    code.plot(nanoseconds, word, linewidth=0.8, color="tab:purple", label="DOUT")
-    code.plot((read_times[shown] - release) * 1e9, codes[shown], "o", markersize=3, color="tab:red",
-              label="read at DRDY")
-    for when, value in zip(read_times[shown], codes[shown]):
-        code.annotate(str(value), ((when - release) * 1e9, value), textcoords="offset points",
-                      xytext=(3, -10), fontsize=7)
+    code.plot(nanoseconds, plot["word"], linewidth=0.8, color="tab:purple", label="DOUT")
+    code.plot(plot["read_ns"], plot["codes"], "o", markersize=3, color="tab:red", label="read at DRDY")
+    for when, value in zip(plot["read_ns"], plot["codes"]):
+        code.annotate(str(value), (when, value), textcoords="offset points", xytext=(3, -10), fontsize=7)
     code.set_ylim(-40, LEVELS + 40)
     code.set_ylabel("DOUT")
     code.set_xlabel("time from PD release (ns)")
     code.legend(fontsize=7, loc="center left")
     for axes in (logic, vcm, code):
-        axes.axvline((valid - release) * 1e9, color="tab:red", linewidth=0.6, linestyle="--")
+        axes.axvline(valid, color="tab:red", linewidth=0.6, linestyle="--")
         axes.grid(linewidth=0.3)
-    logic.set_title(f"wake at {plot['figure'].where}: first valid code "
-                    f"{plot['figure'].value:.1f} ns after release", fontsize=10)
+    logic.set_title(f"wake at {plot['figure'].where}: first valid code {valid:.1f} ns after release",
+                    fontsize=10)
     save(figure, path)
 
 

@@ -519,3 +519,11 @@ def test_sample_count_differs_from_run_folders(project):
     path.write_text(path.read_text().replace("sigma of 3 samples", "sigma of 4 samples"))
     with pytest.raises(DatasheetError, match="3 run folders"):
         run(project)
+
+
+def test_wake_raw_without_vcm_fails(project):
+    path = project / "build/signoff/reecap/spec/wake/ff_hot/wake.raw"
+    path.write_bytes(path.read_bytes().replace(b"v(xadc.xcore.vcm)", b"v(xadc.xcore.vxx)"))
+    with pytest.raises(DatasheetError, match="xadc.xcore.vcm"):
+        run(project)
+    assert not (project / "doc" / "model_spectrum.png").exists()
