@@ -314,7 +314,8 @@ def run_folders(out, row, figure):
     else:
         folders = [bench / name]
     if not folders or not all(folder.is_dir() for folder in folders):
-        raise DatasheetError(f"run folder of {row.name} at {figure.where} is missing: {folders[0] if folders else bench / name}")
+        missing = folders[0] if folders else bench / name
+        raise DatasheetError(f"run folder of {row.name} at {figure.where} is missing: {missing}")
     return folders
 
 
@@ -941,7 +942,8 @@ def datasheet_text(runs, pending, plots, drawn, out_root):
                      "not tracked, so not compared." if commit["untracked"] else "")
         lines += [f"``signoff run signoff/{run.config.name}.toml`` (signoff {report['version']}) ended "
                   f"{run.finished:%Y-%m-%d %H:%M} UTC, the time its report.json was written, with the verdict "
-                  f"{report['verdict']} (checks: {checks}; the spec check took {duration(spec.get('seconds', 0))}). The commit is {commit['commit'][:7]}, {head}: "
+                  f"{report['verdict']} (checks: {checks}; the spec check took "
+                  f"{duration(spec.get('seconds', 0))}). The commit is {commit['commit'][:7]}, {head}: "
                   f"the sha256 of each of the {len(commit['compared'])} tracked inputs that report.json "
                   f"lists matches that commit.{untracked} The commit is taken from the run's own inputs, "
                   "not from the checkout at generation time.", ""]
