@@ -25,48 +25,38 @@ comparator's plus input is top_n, so a high decision keeps the bit under trial.
 
 ## Results
 
-Every figure below was simulated in ngspice by the clean-clone CI run of `.ci/run` at commit fd2ad47
-and is the worst over the corners named. The comparator rows run on the comparator core extracted
-from its layout (`layout/comp_core.py`, 21.1 by 31.3 µm), with the rest of the comparator on the
-schematic; every other row runs on the schematic. signoff's table labels the comparator rows
-"schematic", because the comparator's other blocks are not drawn; the run folders' netlists hold
-the extracted core. The model's rows are not built.
+<!-- results: written by make datasheet -->
+Written by `make datasheet` (reecap/datasheet.py) from the sign-off run in /tmp/ci_clone/build/signoff, verdict OPEN, commit fd2ad47, 2026-12-25 08:34 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
 
-| row | limit | figure | corners | bench |
-|---|---|---|---|---|
-| comp_tdec | at most 5 ns | 3.92 ns at ss_cold (2.70 tt, 3.73 ss_hot, 2.19 ff_hot) | all four | comp |
-| comp_offset | sigma at most 5 mV | 1.30 mV over 40 fixed-seed samples (-4.28 to +2.42 mV) | tt | comp_offset |
-| adc_codes, adc_codes_tt | at most 2 LSB | 0.5 LSB at every corner | all four, tt | tran |
-| wake_time | at most 1000 ns | 771.8 ns at every corner (the frame sets it) | all four | wake |
-| pd_current | at most 5 uA | 2.63 uA | ff_hot | wake |
-| power | at most 350 uW | 67.8 uW | tt | tran |
-| rtl_bench | 0 failures | 0 | none (logic) | rtl |
-| sndr, model_agreement | | not built: the model is pending | all four | model, tran |
-| flow rows | | not built: the controller's flow is pending | none (logic) | flow |
-
-In `signoff/comp_core.toml` the drawn core passes DRC, LVS and extraction (46 fF of wiring), and
-comp_tdec on it alone is 3.92 ns at ss_cold.
-
-Own rows of the project:
-
-| row | limit | figure | corners | bench |
-|---|---|---|---|---|
-| stress_headroom | at least 0 mV | -55.3 mV at ss_cold (-50.4 tt, -43.8 ss_hot, -40.3 ff_hot), unmet and pending | all four | stress |
-| comp_tdec_cold_high | at most 5 ns | 2.92 ns | ss_cold at 1.32 V | comp |
-| bridge_levels | at most 20 mV | 0.0 mV | all four | tran |
-| step_recovery | at most 1 LSB | 0 LSB | all four | tran |
-| wake_vcm | at most 1 % | 0.55 % at tt (0.40 ss_cold, 0.35 ss_hot, 0.26 ff_hot) | all four | wake |
-| bias_current | -15 to 15 % | 10.4 % at ff_hot | all four | bias_vcm |
-| bias_up | at most 100 ns | 8.2 ns at ss_cold | all four | bias_vcm |
-| vcm_ratio | -1 to 1 % | 0.13 % at tt | all four | bias_vcm |
-| vcm_release | at most 1 % | 0.50 % at ff_hot | all four | bias_vcm |
-| vcm_pd_current | at most 100 nA | 56.4 nA at ff_hot | all four | bias_vcm |
-
-The eight codes of tran are 51, 971, 182, 840, 314, 708, 445 and 577 at every corner. The
-comparator's input-referred noise from `make comp` is an estimate from .noise of the core held in
-its integration phase, since ngspice has no periodic noise analysis: 274 uV rms at tt, 179 uV at
-ss_cold, 303 uV at ss_hot and 382 uV at ff_hot. tran's power at tt includes VREF and excludes the
-controller and the bench's bias current.
+| row | kind | limit | worst figure | at | corners | source | state |
+|---|---|---|---|---|---|---|---|
+| comp_tdec | locked | at most 5 ns | 3.9162 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
+| comp_offset | locked | sigma at most 5 mV | 1.2992 mV | tt, sigma of 40 samples | tt | schematic, comp_core extracted | met on the schematic |
+| adc_codes | locked | at most 2 LSB | 0.5 LSB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
+| wake_time | locked | at most 1000 ns | 771.82 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
+| pd_current | locked | at most 5 uA | 2.6338 uA | ff_hot | ff_hot | schematic, comp_core extracted | met on the schematic |
+| power | locked | at most 350 uW | 67.837 uW | tt | tt | schematic, comp_core extracted | met on the schematic |
+| sndr | locked | at least 54 dB | pending: the real-number model and its bench are not built yet, so model.sndr_db has no figure at any corner |  | tt, ss_cold, ss_hot, ff_hot |  | not measured, pending |
+| adc_codes_tt | locked | at most 2 LSB | 0.5 LSB | tt | tt | schematic, comp_core extracted | met on the schematic |
+| model_agreement | locked | at most 1 LSB | pending: the real-number model is not built, so tran prints no model_err_lsb at any corner |  | tt, ss_cold, ss_hot, ff_hot |  | not measured, pending |
+| rtl_bench | locked | at most 0 | 0 | tt | tt | RTL | met |
+| flow_setup_slack | locked | at least 0 ns | pending: the OpenROAD flow script for sar_ctrl is not built, so the flow bench prints no setup slack |  | tt |  | not measured, pending |
+| flow_hold_slack | locked | at least 0 ns | pending: the OpenROAD flow script for sar_ctrl is not built, so the flow bench prints no hold slack |  | tt |  | not measured, pending |
+| flow_violations | locked | at most 0 | pending: the OpenROAD flow script for sar_ctrl is not built, so the flow bench prints no routing violations |  | tt |  | not measured, pending |
+| sndr_stretch | stretch | at least 58 dB | not run |  | tt, ss_cold, ss_hot, ff_hot |  | not measured (stretch) |
+| dnl_stretch | stretch | at most 0.5 LSB | not run |  | tt, ss_cold, ss_hot, ff_hot |  | not measured (stretch) |
+| comp_tdec_cold_high | own | at most 5 ns | 2.924 ns | ss_cold vdd=1.32 | ss_cold vdd=1.32 | schematic, comp_core extracted | met on the schematic |
+| stress_headroom | own | at least 0 mV | -55.27 mV | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic | missed on the schematic, pending |
+| bridge_levels | own | at most 20 mV | 2.2204e-13 mV | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
+| step_recovery | own | at most 1 LSB | 0 LSB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
+| wake_vcm | own | at most 1 % | 0.54556 % | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
+| bias_current | own | -15 to 15 % | 10.375 % | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| bias_up | own | at most 100 ns | 8.1532 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| vcm_ratio | own | -1 to 1 % | 0.13175 % | tt | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| vcm_release | own | at most 1 % | 0.4982 % | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| vcm_pd_current | own | at most 100 nA | 56.368 nA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| comp_tdec (comp_core) | locked | at most 5 ns | 3.9162 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | extracted | met |
+<!-- end of results -->
 
 ## Pins
 
