@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/layout/comp_core.gds
 
-.PHONY: all tran comp wake stress bias_vcm offset-corners crossings top-leak test ci gds layout
+.PHONY: all tran comp wake stress bias_vcm offset-corners crossings top-leak test ci gds layout flow
 
 all: cosim
 
@@ -46,6 +46,10 @@ crossings: benches/stress_sequence.sp gds
 top-leak: gds
 	-$(SIGNOFF) sim sweeps/crossings.toml top_leak --corner $(CORNER) --out build/top_leak
 	@grep -A60 '^Index' build/top_leak/spec/top_leak/$(CORNER)/run.log
+
+# controller: the stock OpenROAD flow into build/flow, its slack and routing violations
+flow:
+	$(PYTHON) flow/flow.py
 
 # the measurement's own packages, in a venv of the project
 $(VENV)/bin/pytest: requirements.txt
