@@ -45,9 +45,13 @@ def corner_slacks(path):
     found = {}
     for line in path.read_text().splitlines():
         match = re.fullmatch(r"(\w+) setup (\S+) hold (\S+)", line.strip())
-        if not match:
-            raise FlowError(f"unparsed line in {path}: {line!r}")
-        found[match[1]] = (float(match[2]), float(match[3]))
+        try:
+            found[match[1]] = (float(match[2]), float(match[3]))
+        except (TypeError, ValueError):
+            raise FlowError(f"unparsed line in {path}: {line!r}") from None
+        # the timer's infinity: no constrained path
+        if not all(abs(value) < 1e6 for value in found[match[1]]):
+            raise FlowError(f"no timed path in {path}: {line!r}")
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         raise FlowError(f"{path} has no slack for {', '.join(missing)}")
