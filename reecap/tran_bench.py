@@ -76,6 +76,18 @@ def model_error_lsb(transistor, model):
     return int(np.max(np.abs(model.astype(int) - transistor.astype(int))))
 
 
+def model_dc_codes(work, header, netlist, inputs):
+    """The model's codes for tran's inputs, its parameters from block simulations in work."""
+    from . import model
+    from .blocks import BlockError
+
+    try:
+        parameters = model.block_parameters(work, header, netlist)
+        return np.asarray(model.model_codes(parameters, inputs, MODEL_SEED, work))
+    except (model.ModelError, BlockError) as error:
+        raise BenchError(f"model: {error}") from None
+
+
 def main():
     folder = run_folder()
     header = environment_path("SIGNOFF_HEADER")
@@ -86,10 +98,7 @@ def main():
     run_ngspice(write_deck(folder, header, netlist))
     inputs, transistor = measure(folder, vdd, vref)
 
-    from . import model
-
-    parameters = model.block_parameters(folder / "model", header, netlist)
-    codes = np.asarray(model.dc_codes(parameters, inputs, MODEL_SEED))
+    codes = model_dc_codes(folder / "model", header, netlist, inputs)
     write_agreement(folder, inputs, transistor, codes)
     print("input_v   transistor  model")
     for value, mine, theirs in zip(inputs, transistor, codes):
