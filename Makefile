@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/layout/comp_core.gds
 
-.PHONY: all tran comp wake stress bias_vcm offset-corners crossings top-leak test ci gds layout
+.PHONY: all tran comp wake stress bias_vcm offset-corners crossings top-leak test ci gds layout model
 
 all: cosim
 
@@ -46,6 +46,19 @@ crossings: benches/stress_sequence.sp gds
 top-leak: gds
 	-$(SIGNOFF) sim sweeps/crossings.toml top_leak --corner $(CORNER) --out build/top_leak
 	@grep -A60 '^Index' build/top_leak/spec/top_leak/$(CORNER)/run.log
+
+# the real-number model around the controller, built once for the model bench
+MODEL_SOURCES := model/adc_analog.sv model/model_tb.sv $(RTL_SOURCES)
+MODEL_BINARY := build/model/model
+
+model: $(MODEL_BINARY)
+
+$(MODEL_BINARY): $(MODEL_SOURCES)
+	rm -rf build/model
+	mkdir -p build/model
+	verilator --binary --timing -O3 \
+	    --top-module model_tb -Mdir build/model/obj -o ../model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	    || { cat build/model/verilator.log; exit 1; }
 
 # the measurement's own packages, in a venv of the project
 $(VENV)/bin/pytest: requirements.txt
