@@ -66,7 +66,7 @@ $(VENV)/bin/pytest: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
-test: cosim $(VENV)/bin/pytest
+test: cosim model $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 # comparator core: draw, extract, simulate extracted at tt, own rule checks, picture

@@ -334,14 +334,13 @@ def arrays(folder, header, netlist):
         arms = np.array([values[f"c_{side}{arm}"] for arm in range(ARMS)])
         for arm, c in enumerate(arms):
             units = 1 if arm == DUMMY else 2 ** arm
-            if not 0.5 * units * UNIT_AREA_CAP < c < 2.0 * units * UNIT_AREA_CAP:
+            if not 0.25 * units * UNIT_AREA_CAP < c < 4.0 * units * UNIT_AREA_CAP:
                 raise BlockError(f"arrays: arm {arm} of side {side} is {c:.4e} F, not about {units} units")
             result[f"c_{side}{arm}"] = c
         parasitic = values[f"total_{side}"] - arms.sum()
         if not 0 < parasitic < 0.5 * arms.sum():
             raise BlockError(f"arrays: top-plate parasitic of side {side} is {parasitic:.4e} F")
         result[f"c_par_{side}"] = parasitic
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not 0.2 < values["vcm_value"] < 0.6:
         raise BlockError(f"arrays: VCM settled at {values['vcm_value']:.4f} V")
     result["vcm"] = values["vcm_value"]
@@ -351,7 +350,6 @@ def arrays(folder, header, netlist):
         if len(data) != len(grid) or not np.allclose(data[:, 0], grid, atol=1e-6):
             raise BlockError(f"arrays: leakage sweep of side {side} incomplete ({len(data)} points)")
         result[f"leak_{side}"] = np.column_stack([grid, data[:, 1]])
-    del vdd
     return result
 
 

@@ -81,6 +81,22 @@ def block_parameters(work, header, netlist):
     return parameters
 
 
+def ideal_parameters(vref=1.0, vdd=1.2):
+    """Parameters of an ideal converter: exact binary arms, no noise, offset, leakage or delay."""
+    unit = 2.13e-15
+    parameters = {f"c_{side}{arm}": unit * (1 if arm == blocks.DUMMY else 2 ** arm)
+                  for side in "pn" for arm in range(blocks.ARMS)}
+    parameters.update({"c_par_p": 50e-15, "c_par_n": 50e-15, "vcm": vdd / 3, "vref_source": vref,
+                       "r_ref": blocks.VREF_RESISTOR, "i_ref": 0.0, "tau_ref": 1e-15,
+                       "temperature": 0.0, "v_os": 0.0, "sigma_c": 0.0, "t_int": 2e-9})
+    flat = np.arange(blocks.LEAK_START, blocks.LEAK_STOP + blocks.LEAK_STEP / 2, blocks.LEAK_STEP)
+    parameters["leak_p"] = np.column_stack([flat, np.zeros_like(flat)])
+    parameters["leak_n"] = np.column_stack([flat, np.zeros_like(flat)])
+    grid = np.arange(blocks.TRACK_START, blocks.TRACK_STOP + blocks.TRACK_STEP / 2, blocks.TRACK_STEP)
+    parameters["tau_trk"] = np.column_stack([grid, np.zeros_like(grid)])
+    return parameters
+
+
 def parameter_rows(parameters):
     """(name, value, unit) of every parameter, tables point by point."""
     rows = []
@@ -237,6 +253,7 @@ def main():
             raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         seed = int(os.environ.get("SIGNOFF_SEED") or 0)
         work = folder / "blocks"
+        work.mkdir(exist_ok=True)
         parameters = block_parameters(work, header, netlist)
         for name, value, unit in parameter_rows(parameters):
             print(f"parameter {name}: {value:.5e} {unit}{NOTES.get(name, '')}")
