@@ -313,3 +313,14 @@ only), and -50.4 mV at tt and -40.3 mV at ff_hot (both changes); with both, -55.
 and -43.8 mV at ss_hot. tran with both changes gave the tt codes at ff_hot and at ss_cold
 (51, 971, 182, 840, 314, 708, 445, 577), so the top-plate dips stay mended (``signoff sim
 signoff/reecap.toml tran --corner ff_hot,ss_cold`` and ``stress --corner ...`` on these circuits).
+
+Comparator noise estimate lost under a mismatch sample
+------------------------------------------------------
+The model bench's first run at tt with its five mismatch samples failed at sample 2: the .noise
+estimate of the comparator came out at 0.43 V, and 239 µV at sample 1 against 274 µV without
+mismatch. The estimate is taken at the operating point of a core held in its integration phase,
+where the NMOS latch is balanced on an unstable point; a mismatch draw moves that point, and the
+operating point lands on or near a latched state, where the gain from the input to the latch nodes
+is lost. The noise deck now runs on the corner's models without the sample's mismatch libraries
+(the offset search keeps them), so every sample gets the corner's estimate; the bench's range
+check on the estimate (above zero, under 10 mV) stays.
