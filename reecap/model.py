@@ -81,12 +81,17 @@ def block_parameters(work, header, netlist):
     return parameters
 
 
-def ideal_parameters(vref=1.0, vdd=1.2):
-    """Parameters of an ideal converter: exact binary arms, no noise, offset, leakage or delay."""
-    unit = 2.13e-15
+def ideal_parameters(vref=1.0):
+    """Parameters of an ideal converter: exact binary arms, no noise, offset, leakage or delay.
+
+    The unit, the common mode and the parasitic are chosen so that every sum in the model is
+    exact in binary floating point: an input on a DAC level compares as equal, as the SAR search
+    defines it (reecap.codes.sar_code).
+    """
+    unit = 2.0 ** -49
     parameters = {f"c_{side}{arm}": unit * (1 if arm == blocks.DUMMY else 2 ** arm)
                   for side in "pn" for arm in range(blocks.ARMS)}
-    parameters.update({"c_par_p": 50e-15, "c_par_n": 50e-15, "vcm": vdd / 3, "vref_source": vref,
+    parameters.update({"c_par_p": 0.0, "c_par_n": 0.0, "vcm": 0.0, "vref_source": vref,
                        "r_ref": blocks.VREF_RESISTOR, "i_ref": 0.0, "tau_ref": 1e-15,
                        "temperature": 0.0, "v_os": 0.0, "sigma_c": 0.0, "t_int": 2e-9})
     flat = np.arange(blocks.LEAK_START, blocks.LEAK_STOP + blocks.LEAK_STEP / 2, blocks.LEAK_STEP)
@@ -121,12 +126,12 @@ def write_parameters(parameters, path):
             continue
         match = re.fullmatch(r"c_([pn])(\d+)", name)
         if match:
-            lines.append(f"c_{match.group(1)} {match.group(2)} {parameters[name]:.9e}")
+            lines.append(f"c_{match.group(1)} {match.group(2)} {parameters[name]!r}")
         else:
-            lines.append(f"{name} 0 {parameters[name]:.9e}")
+            lines.append(f"{name} 0 {parameters[name]!r}")
     for name in TABLES:
         for x, y in parameters[name]:
-            lines.append(f"{name} {x:.6f} {y:.9e}")
+            lines.append(f"{name} {x:.6f} {float(y)!r}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -273,4 +278,7 @@ def main():
 
 
 if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "--ideal":
+        write_parameters(ideal_parameters(), sys.argv[2])
+        sys.exit(0)
     sys.exit(main())

@@ -28,10 +28,13 @@ $(COSIM_LIBRARY): rtl/sar_ctrl_cosim.sv $(RTL_SOURCES) rtl/rtl.mk
 	    || { echo "cosim: port order differs from the d_cosim instance"; exit 1; }
 	mv -f $(COSIM_DIR)/work/.so $@
 
+# the controller around the model's analog part at ideal parameters
 rtl-bench:
 	mkdir -p $(RTL_BENCH_DIR)
-	rm -f $(RTL_BENCH_DIR)/sar_ctrl_tb.vvp $(RTL_BENCH_DIR)/rtl_bench.txt
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(RTL_BENCH_DIR)/sar_ctrl_tb.vvp rtl/sar_ctrl_tb.sv $(RTL_SOURCES)
-	$(VVP) -n $(RTL_BENCH_DIR)/sar_ctrl_tb.vvp +out=$(RTL_BENCH_DIR)/rtl_bench.txt > $(RTL_BENCH_DIR)/vvp.log 2>&1 \
+	rm -f $(RTL_BENCH_DIR)/sar_ctrl_tb.vvp $(RTL_BENCH_DIR)/rtl_bench.txt $(RTL_BENCH_DIR)/ideal_params.txt
+	$(PYTHON) -m reecap.model --ideal $(RTL_BENCH_DIR)/ideal_params.txt
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(RTL_BENCH_DIR)/sar_ctrl_tb.vvp rtl/sar_ctrl_tb.sv model/adc_analog.sv $(RTL_SOURCES)
+	$(VVP) -n $(RTL_BENCH_DIR)/sar_ctrl_tb.vvp +out=$(RTL_BENCH_DIR)/rtl_bench.txt \
+	    +params=$(RTL_BENCH_DIR)/ideal_params.txt +seed=1 > $(RTL_BENCH_DIR)/vvp.log 2>&1 \
 	    || { cat $(RTL_BENCH_DIR)/vvp.log; exit 1; }
 	$(PYTHON) -m reecap.rtl_bench $(RTL_BENCH_DIR)/rtl_bench.txt

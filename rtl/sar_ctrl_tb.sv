@@ -4,12 +4,12 @@ module sar_ctrl_tb;
 
   localparam int PERIOD = 45454;
   localparam int HALF = PERIOD / 2;
-  localparam int COMP_DELAY = 400;
   localparam int FIRST_TRACK = 4;
   localparam int FIRST_DRDY_EDGE = 2 + 1 + FIRST_TRACK + 10;
   localparam int FRAME = 11;
   localparam int FIRST_DRDY_LIMIT = 20;
   localparam real VREF = 1.0;
+  localparam real COMMON_MODE = 0.5;
   localparam int MAX_INPUTS = 2048;
   localparam int MAX_REPORTS = 20;
 
@@ -25,7 +25,7 @@ module sar_ctrl_tb;
 
   logic clk = 1'b0;
   logic pd = 1'b0;
-  logic comp = 1'b0;
+  logic comp;
   logic clock_on = 1'b1;
 
   logic       trk;
@@ -49,6 +49,25 @@ module sar_ctrl_tb;
     .bn(bn),
     .dout(dout),
     .drdy(drdy)
+  );
+
+  // the model's analog part at ideal parameters (+params), split about the common mode
+  real vinp = COMMON_MODE;
+  real vinn = COMMON_MODE;
+  real still = 0.0;
+
+  adc_analog analog (
+    .clk(clk),
+    .trk(trk),
+    .cmp_en(cmp_en),
+    .pd_a(pd_a),
+    .b(b),
+    .bn(bn),
+    .vinp(vinp),
+    .vinn(vinn),
+    .dvinp(still),
+    .dvinn(still),
+    .comp(comp)
   );
 
   integer out_file;
@@ -103,15 +122,12 @@ module sar_ctrl_tb;
     if (started) begin
       vin = inputs[next_input % input_count];
       next_input = next_input + 1;
+      vinp = COMMON_MODE + vin / 2.0;
+      vinn = COMMON_MODE - vin / 2.0;
     end
   end
 
   always @(negedge trk) held = vin;
-
-  // comparator: decides on the falling clock edge of a trial
-  always @(negedge clk) begin
-    if (cmp_en === 1'b1) comp <= #COMP_DELAY (held > dac_level(b));
-  end
 
   // conversions
   always @(posedge drdy) begin

@@ -212,8 +212,9 @@ def test_ideal_model_codes_are_the_sar_search(tmp_path):
 @needs_model
 def test_leakage_into_a_low_plate_lowers_the_top_codes(tmp_path):
     parameters = model.ideal_parameters()
+    parameters["vcm"] = 0.4
     table = parameters["leak_p"].copy()
-    table[:, 1] = np.where(table[:, 0] < 0.1, -2e-6, 0.0)
+    table[:, 1] = np.where(table[:, 0] < 0.0, -2e-6, 0.0)
     parameters["leak_p"] = table
     high = [0.9, 0.95]
     low = [-0.9, -0.95]
