@@ -324,3 +324,13 @@ operating point lands on or near a latched state, where the gain from the input 
 is lost. The noise deck now runs on the corner's models without the sample's mismatch libraries
 (the offset search keeps them), so every sample gets the corner's estimate; the bench's range
 check on the estimate (above zero, under 10 mV) stays.
+
+No operating point for the array deck at ss_cold
+------------------------------------------------
+The model bench's array deck (both capacitor arrays, their top-plate leakage and the comparator on
+the plates) ran out of its two minutes at ss_cold in three of five mismatch samples: gmin and
+source stepping failed and ngspice fell back to a transient operating point that did not finish.
+Without the comparator the operating point converged in under two seconds. The deck now holds the
+comparator core alone on the plates, its reset and strobe inputs driven to their state between
+decisions, in place of the whole comparator with its phase logic and latch; the core is all that
+touches the plates, so the parasitic and the leakage it adds are the same.

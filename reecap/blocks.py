@@ -62,8 +62,6 @@ def arrays_deck(header, netlist):
                      for side in "pn" for arm in range(ARMS))
     names = " ".join(f"c_{side}{arm}" for side in "pn" for arm in range(ARMS))
     return _preamble("capacitor arrays, top-plate parasitic and leakage", header, netlist) + f"""\
-.include {ROOT}/circuits/comparator.sp
-
 vdd vdd 0 {{vdd}}
 vref vref 0 {{vref}}
 vcm vcm 0 {{vdd/3}}
@@ -82,9 +80,10 @@ xdacp vin 0 0 topp vcm 0 vref vdd 0 {off} cdac_half
 xdacn vin 0 0 topn vcm 0 vref vdd 0 {off} cdac_half
 {bottoms}
 
-* comparator between decisions, and the wire on each plate
+* comparator core held in reset between decisions, and the wire on each plate;
+* with its phase logic and latch the operating point failed at ss_cold
 xbias ibias ibc 0 vdd 0 bias_cell
-xcomp topn topp ibc 0 0 comp vdd 0 comparator
+xcore topn topp ibc vdd 0 outp outn vdd 0 comp_core
 cwtopp topp 0 {wire['p']}
 cwtopn topn 0 {wire['n']}
 

@@ -126,9 +126,9 @@ def write_parameters(parameters, path):
             continue
         match = re.fullmatch(r"c_([pn])(\d+)", name)
         if match:
-            lines.append(f"c_{match.group(1)} {match.group(2)} {parameters[name]!r}")
+            lines.append(f"c_{match.group(1)} {match.group(2)} {float(parameters[name])!r}")
         else:
-            lines.append(f"{name} 0 {parameters[name]!r}")
+            lines.append(f"{name} 0 {float(parameters[name])!r}")
     for name in TABLES:
         for x, y in parameters[name]:
             lines.append(f"{name} {x:.6f} {float(y)!r}")
