@@ -1,9 +1,6 @@
 `timescale 1ps / 1fs
 
-// analog part of reecap as real numbers, driven by sar_ctrl's outputs:
-// sampler, the two capacitor arrays, reference, top-plate leakage, comparator.
-// every parameter comes from +params=FILE, lines "name x value" in SI units,
-// written from block simulations of one corner and sample
+// parameters from +params, lines "name x value" in SI units
 module adc_analog (
   input  logic       clk,
   input  logic       trk,
@@ -48,7 +45,6 @@ module adc_analog (
   real q_leak_p, q_leak_n;
   real v_top_p, v_top_n;
   real t_update, t_clock, t_trial;
-  integer samples;
 
   // standard normal deviate, Box-Muller on the seeded generator
   function automatic real gauss();
@@ -154,7 +150,6 @@ module adc_analog (
     end
     c_tot_p = c_arr_p + c_par_p;
     c_tot_n = c_arr_n + c_par_n;
-    samples = 0;
     comp = 1'b0;
     t_clock = 0.0;
     t_update = 0.0;
@@ -176,7 +171,6 @@ module adc_analog (
       v_last_n = vcm;
       q_leak_p = 0.0;
       q_leak_n = 0.0;
-      samples = samples + 1;
     end
   end
 

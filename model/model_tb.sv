@@ -1,8 +1,6 @@
 `timescale 1ps / 1fs
 
-// the shipping controller converting through the analog model; input by
-// +mode=sine (+samples +cycles +amplitude +phase) or +mode=dc (+inputs=FILE,
-// one differential level a line, +repeat conversions each); codes to +out
+// +mode=sine (+samples +cycles +amplitude +phase) or +mode=dc (+inputs +repeat)
 module model_tb;
 
   localparam real PERIOD = 1e12 / 22e6;

@@ -1,0 +1,145 @@
+Real-number model
+=================
+
+The model is the controller that ships, ``rtl/sar_ctrl.sv``, around a real-number model of the
+analog part, ``model/adc_analog.sv``, so that every model code goes through the same logic as the
+transistors'. ``model/model_tb.sv`` clocks them at 22 MHz, releases power-down just after a rising
+edge and feeds a coherent sine or a list of DC levels. ``make model`` builds the three with
+Verilator into ``build/model/model``; a bench run only runs it. Icarus compiles the same sources
+(the RTL bench uses it), but took 8 s for the 4096 samples of the sine record, against 0.07 s.
+
+Equations
+---------
+
+Each side (P, N) has its own arms, parasitic, sampled input and leaked charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Equation in the model
+     - Parameter and the block simulation that gives it
+   * - sampler
+     - v_s = v_in(t_s) - tau_trk(v_in) dv_in/dt + n_kTC, n_kTC ~ N(0, kT/C_tot)
+     - tau_trk against the input, from bootstrap and cdac_half tracking a 20 V/us ramp through the
+       bench's 100 ohm (lag of arm 9's bottom plate over the slope); C_tot below
+   * - arrays
+     - V_top = VCM + (sum over arms on VREF of C_i VREF - C_arr v_s) / C_tot,
+       C_arr = all eleven arms with the dummy, C_tot = C_arr + C_par
+     - every arm's capacitance of a P and an N cdac_half, and the top-plate parasitic (switches,
+       comparator core, adc_core's wire estimate), from one .ac run with every bottom plate held
+       by a source; VCM from vcm_gen's operating point
+   * - reference
+     - VREF = VREF_source - 200 ohm I_ref; V_top at the decision misses the trial's step by
+       step exp(-t_set / tau_ref), t_set from the DAC update to the decision
+     - tau_ref: arm 9 switched onto VREF through its PMOS and 200 ohm, top plate floating, time to
+       63 % of the step; I_ref: reference current 15 to 20 ns after the switch, where the
+       comparator decides
+   * - leakage
+     - Q += I_leak(V_top) T_trial after every decision; V_top -= Q / C_tot up to the end of the
+       conversion
+     - current leaving each top plate against its voltage, -0.4 to 1.0 V in 25 mV steps, every
+       switch of the plate open and the comparator core in reset, at VCM from vcm_gen
+   * - comparator
+     - comp = (V_top,N - V_top,P + v_os + n_c > 0), n_c ~ N(0, sigma_c)
+     - v_os: binary search of the input where the decision flips, as the comp_offset bench does
+       it (12 steps over +-25 mV, one decision each from power-up); sigma_c: .noise estimate of
+       the core in its integration phase, as the comp bench makes it, at the corner's models
+       without the sample's mismatch (see the design failure notes)
+
+The reference current that counts is the one still flowing when the comparator decides. The
+bench's VREF has no decoupling, so the charge of each step has settled long before the decision
+(tau_ref is 0.6 to 1.2 ns against about 22 ns). The frame's average reference current (5.8 uA at
+tt in the transistor run of tran) would give a 1.2 mV drop that is not there at any decision, and
+it would widen the codes at +-0.9 V by about 0.55 LSB, the opposite of what the transistors show.
+The settled current is 2 to 46 nA over the corners and samples run (its source was not traced), a
+drop of at most 9 uV.
+
+The bench
+---------
+
+``python3 -m reecap.model`` is the ``model`` command bench. It writes its decks in the run folder
+from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs them one after the other, prints every
+parameter as ``parameter NAME: VALUE UNIT``, then runs the model three times with seeds drawn from
+``SIGNOFF_SEED``:
+
+- ``sndr_db``: 4096 samples of a sine at -0.5 dBFS with 2047 cycles (999.5 kHz), SNDR over every
+  bin but DC (``reecap.spectrum``);
+- ``dnl_lsb`` and ``inl_lsb``: largest magnitude of DNL and of end-point INL by code density
+  (``reecap.density``) from 262144 samples of a sine 1 % over full scale with 31337 cycles, about
+  160 hits a middle code; the bench fails under 100;
+- ``dc_code_1`` to ``dc_code_8``: the codes of tran's eight inputs, each converted twice and the
+  second code kept, as tran keeps it.
+
+It exits non-zero, and prints no figure, when a deck fails (ngspice error, missing or repeated
+result, a value out of its physical range) or when the model's output is missing, short or garbled.
+It writes ``model_sine.csv``, ``model_hist.csv``, ``model_dc.csv`` and ``model_params.csv`` in
+the run folder.
+
+``reecap.model.block_parameters(work, header, netlist)`` and ``reecap.model.model_codes(parameters,
+inputs, seed)`` serve the tran bench: the same block simulations at its corner, then the model on
+its own inputs.
+
+Results
+-------
+
+``signoff sim signoff/reecap.toml model --corner CORNER -j 3`` (five mismatch samples each) at
+commit 896ad91, schematic with the comparator core extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db
+     - dnl_lsb
+     - inl_lsb
+     - sigma_c (estimate)
+   * - tt
+     - 60.14 to 60.45
+     - 0.16 to 0.28
+     - 0.14 to 0.23
+     - 274 uV
+   * - ss_cold
+     - 60.68 to 60.87
+     - 0.12 to 0.27
+     - 0.12 to 0.22
+     - 194 uV
+   * - ss_hot
+     - 59.96 to 60.20
+     - 0.15 to 0.28
+     - 0.23 to 0.31
+     - 303 to 321 uV
+   * - ff_hot
+     - 59.13 to 59.45
+     - 0.17 to 0.27
+     - 0.47 to 0.57
+     - 382 uV
+
+One run took 24 to 32 s of block simulations and 3 to 4 s of model with three runs side by side.
+
+The top-plate leakage at ff_hot is 13.6 nA at 0 V, 1.76 uA at -0.2 V and 15 uA at -0.3 V (the
+NMOS stack's channel from VCM). Without noise, it moves the transition into code 972 by 0.16 LSB
+and that into code 51 by -0.16 LSB, and those at +-0.95 V by 0.28 LSB, against the
+model without its leakage table. It is the largest term of the INL at ff_hot: 0.41 LSB from the
+histogram without mismatch, 0.08 LSB with the leakage table set to zero (same parameters
+otherwise, seed 1).
+
+Against the transistor codes of tran (51 971 182 840 314 708 445 577 at every corner), the model
+without mismatch at each corner, seed 1, gives 50 972 182 840 314 709 445 577 at tt, ss_cold and
+ss_hot and 50 971 182 840 314 709 445 577 at ff_hot: within 1 LSB. What the model does not
+hold: the transistors' codes at +-0.9 V lie 0.3 LSB or more inside the model's. A whole-converter
+transient at tt (the tran deck cut to two conversions, both at +0.9 V, with the top plates saved,
+on the circuits of this branch) shows two parts. The top plates before
+each of the last seven decisions fit a DAC step of 0.9459 times the ideal and an input of
+0.899795 V (0.1 LSB low), within 12 uV. And the comparator decided low at trial 7 with +0.365 mV
+across its inputs, where its offset search puts the flip at -0.07 mV: in the converter its inputs
+float and follow its earlier, large decisions, which the search, driven through 100 ohm from
+power-up, does not see. Neither is in the equations.
+
+Planted fault
+-------------
+
+``tests/faults/arm9_half_units.patch`` builds arm 9 of cdac_half from cdac_unit256. On a patched
+copy at commit b26268e, ``signoff sim signoff/reecap.toml model --corner tt -j 2`` gave sndr_db 15.30
+to 15.34 dB, dnl_lsb 1 and inl_lsb 172, so the row sndr fails; the configuration's ``[[fault]]``
+entry aims it at ``spec:sndr``.
