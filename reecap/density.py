@@ -16,36 +16,49 @@ def histogram(codes):
 
 
 def transitions(hits):
-    """Code transitions T[1..LEVELS-1] of a sine, in units of its amplitude about its centre.
+    """Transitions into the codes above the lowest hit code, up to the highest, of a sine.
 
-    The sine spends the fraction sum(hits[:k]) / total of its time below transition k, so
-    T[k] = -cos(pi * that fraction). Both end codes must hold the clipped tails.
+    In units of the sine's amplitude about its centre: the sine spends the fraction
+    sum(hits[:k]) / total of its time below transition k, so T[k] = -cos(pi * that fraction).
+    The lowest and the highest hit codes hold the clipped tails; codes beyond them are missing.
+    Returns the lowest and highest hit codes and T[low + 1 .. high].
     """
     hits = np.asarray(hits)
     if hits.shape != (LEVELS,) or hits.dtype.kind not in "iu":
         raise ValueError(f"need {LEVELS} integer bin counts")
-    if hits[0] == 0 or hits[-1] == 0:
-        raise ValueError("the sine does not reach both end codes: it must overdrive the converter")
-    cumulative = np.cumsum(hits)[:-1] / hits.sum()
-    return -np.cos(np.pi * cumulative)
+    found = np.nonzero(hits)[0]
+    if len(found) == 0 or found[-1] - found[0] < LEVELS // 2:
+        raise ValueError("the sine covers under half the codes: it must overdrive the converter")
+    low, high = int(found[0]), int(found[-1])
+    cumulative = np.cumsum(hits[low:high]) / hits.sum()
+    return low, high, -np.cos(np.pi * cumulative)
 
 
 def dnl_inl(hits):
-    """DNL of codes 1..LEVELS-2 and INL of transitions 1..LEVELS-1 (end-point line), in LSB."""
-    edges = transitions(hits)
-    widths = np.diff(edges)
-    lsb = (edges[-1] - edges[0]) / (LEVELS - 2)
-    dnl = widths / lsb - 1
-    inl = (edges - edges[0]) / lsb - np.arange(LEVELS - 1)
+    """DNL and end-point INL of every code, in LSB, from the histogram of an overdriving sine.
+
+    dnl[k] is code k's width less one LSB; a code beyond the lowest or highest hit code is
+    missing (-1), and those two end codes, which hold the sine's tails, have none (NaN).
+    inl[k] is the transition into code k against the line through the first and the last
+    measured transitions; NaN where there is no measured transition.
+    """
+    low, high, edges = transitions(hits)
+    lsb = (edges[-1] - edges[0]) / (len(edges) - 1)
+    dnl = np.full(LEVELS, np.nan)
+    dnl[:low] = -1.0
+    dnl[high + 1:] = -1.0
+    dnl[low + 1:high] = np.diff(edges) / lsb - 1
+    inl = np.full(LEVELS, np.nan)
+    inl[low + 1:high + 1] = (edges - edges[0]) / lsb - np.arange(len(edges))
     return dnl, inl
 
 
 def worst(values):
-    """Largest magnitude of a set of values, whatever their sign or order."""
+    """Largest magnitude of a set of values, whatever their sign or order; NaN marks no value."""
     values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
+    if np.any(np.isinf(values)) or not np.any(np.isfinite(values)):
         raise ValueError("need finite values")
-    return float(np.max(np.abs(values)))
+    return float(np.nanmax(np.abs(values)))
 
 
 def middle_hits(hits, span=64):

@@ -230,8 +230,7 @@ def write_records(folder, parameters, result):
     with open(folder / "model_sine.csv", "w") as out:
         out.write(f"cycles,{SINE_CYCLES}\nsample,code\n")
         out.writelines(f"{k},{c}\n" for k, c in enumerate(result["sine"]))
-    dnl = np.concatenate([[np.nan], result["dnl"], [np.nan]])
-    inl = np.concatenate([[np.nan], result["inl"]])
+    dnl, inl = result["dnl"], result["inl"]
     with open(folder / "model_hist.csv", "w") as out:
         out.write("code,hits,dnl_lsb,inl_lsb\n")
         for code in range(LEVELS):

@@ -67,11 +67,12 @@ def test_histogram_gives_a_known_dnl_back():
     widths[701] += 0.25
     hits = _hits_of(_edges(widths), 10 ** 8)
     dnl, inl = dnl_inl(hits)
-    assert dnl[300] == pytest.approx(0.4, abs=0.01)
-    assert dnl[301] == pytest.approx(-0.4, abs=0.01)
-    assert dnl[700] == pytest.approx(-0.25, abs=0.01)
-    assert inl[301] == pytest.approx(0.4, abs=0.01)
-    assert inl[702] == pytest.approx(0.0, abs=0.01)
+    assert dnl[301] == pytest.approx(0.4, abs=0.01)
+    assert dnl[302] == pytest.approx(-0.4, abs=0.01)
+    assert dnl[701] == pytest.approx(-0.25, abs=0.01)
+    assert inl[302] == pytest.approx(0.4, abs=0.01)
+    assert inl[703] == pytest.approx(0.0, abs=0.01)
+    assert np.isnan(dnl[0]) and np.isnan(dnl[LEVELS - 1]) and np.isnan(inl[0])
     assert worst(dnl) == pytest.approx(0.4, abs=0.01)
 
 
@@ -94,17 +95,31 @@ def test_histogram_of_a_sampled_sine():
     hits = histogram(codes)
     assert middle_hits(hits) >= model.MIDDLE_HITS
     dnl, _ = dnl_inl(hits)
-    assert dnl[511] == pytest.approx(0.5, abs=0.15)
-    assert dnl[512] == pytest.approx(-0.5, abs=0.15)
+    assert dnl[512] == pytest.approx(0.5, abs=0.15)
+    assert dnl[513] == pytest.approx(-0.5, abs=0.15)
 
 
-def test_histogram_needs_both_ends():
-    hits = np.full(LEVELS, 100)
-    hits[0] = 0
+def test_missing_end_codes_count_as_missing():
+    widths = np.ones(LEVELS - 2)
+    widths[600] += 0.2
+    hits = _hits_of(_edges(widths), 10 ** 8)
+    hits[LEVELS - 3] += hits[LEVELS - 2:].sum()
+    hits[LEVELS - 2:] = 0
+    dnl, inl = dnl_inl(hits)
+    assert dnl[LEVELS - 2] == -1 and dnl[LEVELS - 1] == -1 and np.isnan(dnl[LEVELS - 3])
+    assert dnl[601] == pytest.approx(0.2, abs=0.01)
+    assert worst(dnl) == 1
+
+
+def test_histogram_that_covers_too_little_fails():
+    hits = np.zeros(LEVELS, dtype=int)
+    hits[400:600] = 100
     with pytest.raises(ValueError):
         dnl_inl(hits)
     with pytest.raises(ValueError):
         histogram(np.array([0, 5, 1024]))
+    with pytest.raises(ValueError):
+        worst([np.nan, np.nan])
 
 
 @pytest.mark.parametrize("values, expected", [
