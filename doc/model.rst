@@ -21,8 +21,9 @@ Each side (P, N) has its own arms, parasitic, sampled input and leaked charge.
      - Parameter and the block simulation that gives it
    * - sampler
      - v_s = v_in(t_s) - tau_trk(v_in) dv_in/dt + n_kTC, n_kTC ~ N(0, kT/C_tot)
-     - tau_trk against the input, from bootstrap and cdac_half tracking a 20 V/us ramp through the
-       bench's 100 ohm (lag of arm 9's bottom plate over the slope); C_tot below
+     - tau_trk against the input, from one side's bootstrap and cdac_half tracking a 20 V/us ramp
+       through the bench's 100 ohm (lag of arm 9's bottom plate over the slope), used for both
+       sides; C_tot below
    * - arrays
      - V_top = VCM + (sum over arms on VREF of C_i VREF - C_arr v_s) / C_tot,
        C_arr = all eleven arms with the dummy, C_tot = C_arr + C_par
@@ -140,6 +141,6 @@ Planted fault
 -------------
 
 ``tests/faults/arm9_half_units.patch`` builds arm 9 of cdac_half from cdac_unit256. On a patched
-copy at commit b26268e, ``signoff sim signoff/reecap.toml model --corner tt -j 2`` gave sndr_db 15.30
-to 15.34 dB, dnl_lsb 1 and inl_lsb 172, so the row sndr fails; the configuration's ``[[fault]]``
-entry aims it at ``spec:sndr``.
+copy, ``signoff sim signoff/reecap.toml model --corner tt -j 2`` at commit b26268e gave sndr_db
+15.30 to 15.34 dB, and ``--corner ff_hot -j 3`` at commit 33d59ab gave 15.10 to 15.14 dB, so the
+row sndr fails; the configuration's ``[[fault]]`` entry aims it at ``spec:sndr``.
