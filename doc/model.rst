@@ -133,9 +133,13 @@ transient at tt (the tran deck cut to two conversions, both at +0.9 V, with the 
 on the circuits of this branch) shows two parts. The top plates before
 each of the last seven decisions fit a DAC step of 0.9459 times the ideal and an input of
 0.899795 V (0.1 LSB low), within 12 uV. And the comparator decided low at trial 7 with +0.365 mV
-across its inputs, where its offset search puts the flip at -0.07 mV: in the converter its inputs
-float and follow its earlier, large decisions, which the search, driven through 100 ohm from
-power-up, does not see. Neither is in the equations.
+across its inputs 0.3 ns before its clock edge, where its offset search puts the flip at -0.07 mV.
+The search drives the inputs through 100 ohm and makes one decision from power-up; in the
+converter the inputs float and the decision follows others, the first ones with some 0.9 V across
+the inputs. Which of these differences moves the decision was not run down. Neither part is in
+the equations. The shortened search of the model bench (12 steps over +-25 mV, decision at 10 ns)
+and the comp_offset bench's own (14 steps over +-50 mV, decision at 20 ns) gave 1.5686 and
+1.5717 mV on the same sample header (tt sample 4).
 
 Planted fault
 -------------
