@@ -85,7 +85,8 @@ Results
 -------
 
 ``signoff sim signoff/reecap.toml model --corner CORNER -j 3`` (five mismatch samples each) at
-commit 896ad91, schematic with the comparator core extracted:
+commit a8b8874, schematic with the comparator core extracted; commit 896ad91 gave the same
+figures:
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +117,8 @@ commit 896ad91, schematic with the comparator core extracted:
      - 0.47 to 0.57
      - 382 uV
 
-One run took 24 to 32 s of block simulations and 3 to 4 s of model with three runs side by side.
+One run took 22 to 32 s of block simulations and 3 to 5 s of model with three runs side by side,
+and 28 and 30 s in all with one run at a time (``--corner ss_cold --samples 2 -j 1``).
 
 The top-plate leakage at ff_hot is 13.6 nA at 0 V, 1.76 uA at -0.2 V and 15 uA at -0.3 V (the
 NMOS stack's channel from VCM). Without noise, it moves the transition into code 972 by 0.16 LSB
