@@ -42,11 +42,16 @@ Each side (P, N) has its own arms, parasitic, sampled input and leaked charge.
      - current leaving each top plate against its voltage, -0.4 to 1.0 V in 25 mV steps, every
        switch of the plate open and the comparator core in reset, at VCM from vcm_gen
    * - comparator
-     - comp = (V_top,N - V_top,P + v_os + n_c > 0), n_c ~ N(0, sigma_c)
+     - comp = (V_top,N - V_top,P + kick + v_os + n_c > 0), n_c ~ N(0, sigma_c),
+       kick = kick_common + kick_array (x_P - x_N), x = share of the array's capacitance (arms 0
+       to 9) on VREF in this trial
      - v_os: binary search of the input where the decision flips, as the comp_offset bench does
        it (12 steps over +-25 mV, one decision each from power-up); sigma_c: .noise estimate of
        the core in its integration phase, as the comp bench makes it, at the corner's models
-       without the sample's mismatch (see the design failure notes)
+       without the sample's mismatch (see the design failure notes); kick: the comparator on two
+       floating arrays at VCM, clocked once, P arms on VREF and N arms on VSS and the mirror;
+       the mean change of V_top,N - V_top,P from the reset's fall to the strobe's rise, half their
+       sum and half their difference
 
 The reference current that counts is the one still flowing when the comparator decides. The
 bench's VREF has no decoupling, so the charge of each step has settled long before the decision
@@ -127,21 +132,58 @@ model without its leakage table. It is the largest term of the INL at ff_hot: 0.
 histogram without mismatch, 0.08 LSB with the leakage table set to zero (same parameters
 otherwise, seed 1).
 
-Against the transistor codes of tran (51 971 182 840 314 708 445 577 at every corner), the model
-without mismatch at each corner, seed 1, gives 50 972 182 840 314 709 445 577 at tt, ss_cold and
-ss_hot and 50 971 182 840 314 709 445 577 at ff_hot: within 1 LSB. What the model does not
-hold: the transistors' codes at +-0.9 V lie 0.3 LSB or more inside the model's. A whole-converter
-transient at tt (the tran deck cut to two conversions, both at +0.9 V, with the top plates saved,
-on the circuits of this branch) shows two parts. The top plates before
-each of the last seven decisions fit a DAC step of 0.9459 times the ideal and an input of
-0.899795 V (0.1 LSB low), within 12 uV. And the comparator decided low at trial 7 with +0.365 mV
-across its inputs 0.3 ns before its clock edge, where its offset search puts the flip at -0.07 mV.
-The search drives the inputs through 100 ohm and makes one decision from power-up; in the
-converter the inputs float and the decision follows others, the first ones with some 0.9 V across
-the inputs. Which of these differences moves the decision was not run down. Neither part is in
-the equations. The shortened search of the model bench (12 steps over +-25 mV, decision at 10 ns)
-and the comp_offset bench's own (14 steps over +-50 mV, decision at 20 ns) gave 1.5686 and
-1.5717 mV on the same sample header (tt sample 4).
+Against the transistor codes of tran
+------------------------------------
+
+tran's transistor codes were 51 971 182 840 314 708 445 577 at every corner in the last
+clean-clone CI. The model without mismatch at each corner (``block_parameters`` on the corner's
+header and netlist, then ``model_codes`` with seed 1) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model codes
+     - Largest difference
+     - kick_array
+   * - tt
+     - 51 971 182 840 314 709 445 577
+     - 1
+     - -0.70 mV
+   * - ss_cold
+     - 50 972 182 840 314 709 445 577
+     - 1
+     - -0.30 mV
+   * - ss_hot
+     - 51 971 182 840 314 709 445 577
+     - 1
+     - -0.60 mV
+   * - ff_hot
+     - 51 971 182 840 314 709 445 577
+     - 1
+     - -0.41 mV
+
+The code 709 against 708 is the model's noise: without noise (kT/C and comparator noise set to
+zero) it gives 708 at every corner. At ff_hot the -0.9 V code is 50 without the leakage table.
+
+The kick term came from a whole-converter transient at tt (the tran deck cut to two conversions,
+both at +0.9 V, with the top plates saved, on the circuits of this branch). Before it, the model
+gave 50 and 972 at -0.9 and +0.9 V, where the transistors give 51 and 971. In that transient the
+top plates before each of the last seven decisions fit a DAC step of 0.9459 times the ideal and an
+input of 0.899795 V (0.1 LSB low), within 12 uV, and the comparator decided low at trial 7 with
++0.365 mV across its inputs 0.3 ns before its clock edge, where its offset search puts the flip
+at -0.07 mV. Within a nanosecond of each clock edge the plates' difference moved by -1.4 to
+-2.0 mV and back: the integrating comparator kicks both plates, which float, and a plate whose
+arms sit on VREF through the switches and the bench's 200 ohm, with no decoupling, follows the
+kick more than one whose arms sit on VSS. The offset search drives its inputs through 100 ohm and
+does not see it. The kick block simulation gives -0.70 mV at tt for the arrays fully apart, which
+makes the comparator favour the side with fewer arms on VREF and pulls the codes at +-0.9 V in by
+about 0.3 LSB, as the transistors show; it is a gain error, not a nonlinearity. The 0.1 LSB of
+input is not in the equations.
+
+The shortened offset search of the model bench (12 steps over +-25 mV, decision at 10 ns) and the
+comp_offset bench's own (14 steps over +-50 mV, decision at 20 ns) gave 1.5686 and 1.5717 mV on
+the same sample header (tt sample 4).
 
 Planted fault
 -------------

@@ -30,14 +30,14 @@ module adc_analog (
   real c_par_p, c_par_n;
   real vref_source, r_ref, i_ref, tau_ref;
   real vcm, temperature;
-  real v_os, sigma_c;
+  real v_os, sigma_c, kick_common, kick_array;
   real table_x [3][POINTS];
   real table_y [3][POINTS];
   int  table_n [3];
   integer seed;
 
   // derived
-  real c_arr_p, c_arr_n, c_tot_p, c_tot_n;
+  real c_arr_p, c_arr_n, c_tot_p, c_tot_n, c_dac_p, c_dac_n;
 
   // state of one conversion, each side
   real v_sp, v_sn;
@@ -127,12 +127,14 @@ module adc_analog (
         else if (name == "temperature") temperature = value;
         else if (name == "v_os") v_os = value;
         else if (name == "sigma_c") sigma_c = value;
+        else if (name == "kick_common") kick_common = value;
+        else if (name == "kick_array") kick_array = value;
         else $fatal(1, "adc_analog: unknown parameter %s", name);
       end
     end
     $fclose(fd);
-    if (set_count != 10 || arm_p != 2047 || arm_n != 2047)
-      $fatal(1, "adc_analog: parameters missing (%0d of 10 scalars, arms %b %b)", set_count, arm_p, arm_n);
+    if (set_count != 12 || arm_p != 2047 || arm_n != 2047)
+      $fatal(1, "adc_analog: parameters missing (%0d of 12 scalars, arms %b %b)", set_count, arm_p, arm_n);
     for (int t = 0; t < 3; t++)
       if (table_n[t] < 2) $fatal(1, "adc_analog: table %0d has %0d points", t, table_n[t]);
   endtask
@@ -148,6 +150,8 @@ module adc_analog (
       c_arr_p = c_arr_p + c_p[i];
       c_arr_n = c_arr_n + c_n[i];
     end
+    c_dac_p = c_arr_p - c_p[10];
+    c_dac_n = c_arr_n - c_n[10];
     c_tot_p = c_arr_p + c_par_p;
     c_tot_n = c_arr_n + c_par_n;
     comp = 1'b0;
@@ -180,7 +184,7 @@ module adc_analog (
   // one bit trial, decided on the falling clock edge
   always @(negedge clk) begin
     if (cmp_en === 1'b1 && pd_a === 1'b0) begin
-      real vref, v_dac_p, v_dac_n, t_set, n_c;
+      real vref, v_dac_p, v_dac_n, t_set, n_c, kick;
       vref = vref_source - r_ref * i_ref;
 
       // charge held on each top plate since sampling
@@ -196,9 +200,12 @@ module adc_analog (
       v_top_p = v_top_p - q_leak_p / c_tot_p;
       v_top_n = v_top_n - q_leak_n / c_tot_n;
 
+      // kick of the integrating comparator on the floating plates, by the arrays' share on VREF
+      kick = kick_common + kick_array * (c_on_vref(1'b1, b) / c_dac_p - c_on_vref(1'b0, bn) / c_dac_n);
+
       // top_n on the plus input: high keeps the bit
       n_c = sigma_c * gauss();
-      comp <= #(COMP_DELAY) (v_top_n - v_top_p + v_os + n_c > 0.0);
+      comp <= #(COMP_DELAY) (v_top_n - v_top_p + kick + v_os + n_c > 0.0);
 
       q_leak_p = q_leak_p + i_leak(LEAK_P, v_top_p) * t_trial;
       q_leak_n = q_leak_n + i_leak(LEAK_N, v_top_n) * t_trial;

@@ -29,11 +29,12 @@ DC_REPEAT = 2
 
 UNITS = {"c_par_p": "F", "c_par_n": "F", "vcm": "V", "vref_source": "V", "r_ref": "ohm",
          "i_ref": "A", "tau_ref": "s", "temperature": "K", "v_os": "V", "sigma_c": "V",
-         "t_int": "s"}
+         "t_int": "s", "kick_common": "V", "kick_array": "V"}
 UNITS.update({f"c_{side}{arm}": "F" for side in "pn" for arm in range(blocks.ARMS)})
 TABLES = {"tau_trk": ("V", "s"), "leak_p": ("V", "A"), "leak_n": ("V", "A")}
 NOTES = {"sigma_c": " (estimate from .noise)", "v_os": " (added to the input; search)",
-         "i_ref": " (settled, before the decision)", "t_int": " (integration time)"}
+         "i_ref": " (settled, before the decision)", "t_int": " (integration time)",
+         "kick_array": " (per unit of P less N array share on VREF)"}
 
 
 class ModelError(RuntimeError):
@@ -60,7 +61,8 @@ def block_parameters(work, header, netlist):
     the corner's .lib lines, .temp, vdd and vref, and for a sample its mismatch libraries and
     seed; $SIGNOFF_NETLIST with the cells). Returns a dict of floats in SI units (each arm's
     capacitance c_p0..c_p10 and c_n0..c_n10, arm 10 the dummy; c_par_p, c_par_n; vcm; i_ref;
-    tau_ref; v_os; sigma_c; t_int; vref_source; r_ref; temperature) and three tables as (n, 2)
+    tau_ref; v_os; sigma_c; t_int; kick_common; kick_array; vref_source; r_ref; temperature) and
+    three tables as (n, 2)
     arrays on even grids: tau_trk (input voltage, tracking time constant), leak_p and leak_n
     (top-plate voltage, current leaving the plate). Raises BlockError when any simulation fails
     or any value was not measured in this run.
@@ -78,6 +80,7 @@ def block_parameters(work, header, netlist):
     parameters.update(blocks.tracking(work, header, netlist))
     parameters.update(blocks.reference(work, header, netlist, corner["vdd"]))
     parameters.update(blocks.comparator(work, header, netlist))
+    parameters.update(blocks.kick(work, header, netlist, corner["vdd"]))
     return parameters
 
 
@@ -93,7 +96,8 @@ def ideal_parameters(vref=1.0):
                   for side in "pn" for arm in range(blocks.ARMS)}
     parameters.update({"c_par_p": 0.0, "c_par_n": 0.0, "vcm": 0.0, "vref_source": vref,
                        "r_ref": blocks.VREF_RESISTOR, "i_ref": 0.0, "tau_ref": 1e-15,
-                       "temperature": 0.0, "v_os": 0.0, "sigma_c": 0.0, "t_int": 2e-9})
+                       "temperature": 0.0, "v_os": 0.0, "sigma_c": 0.0, "t_int": 2e-9,
+                       "kick_common": 0.0, "kick_array": 0.0})
     flat = np.arange(blocks.LEAK_START, blocks.LEAK_STOP + blocks.LEAK_STEP / 2, blocks.LEAK_STEP)
     parameters["leak_p"] = np.column_stack([flat, np.zeros_like(flat)])
     parameters["leak_n"] = np.column_stack([flat, np.zeros_like(flat)])

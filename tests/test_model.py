@@ -239,6 +239,16 @@ def test_leakage_into_a_low_plate_lowers_the_top_codes(tmp_path):
 
 
 @needs_model
+def test_kick_by_array_share_narrows_both_ends(tmp_path):
+    parameters = model.ideal_parameters()
+    parameters["kick_array"] = -2 * LSB
+    inputs = [dac_level(1000) + 0.5 * LSB, dac_level(24) + 0.5 * LSB, dac_level(512) + 0.5 * LSB]
+    codes = model.model_codes(parameters, inputs, seed=1, work=tmp_path)
+    ideal = sar_code(inputs).tolist()
+    assert codes[0] < ideal[0] and codes[1] > ideal[1] and codes[2] == ideal[2]
+
+
+@needs_model
 def test_ideal_model_sine_reaches_the_quantiser_limit(tmp_path):
     codes = model.sine_codes(model.ideal_parameters(), tmp_path, 5, model.SINE_SAMPLES,
                              model.SINE_CYCLES, 10 ** (model.SINE_DBFS / 20), "sine")
