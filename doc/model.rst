@@ -90,8 +90,7 @@ Results
 -------
 
 ``signoff sim signoff/reecap.toml model --corner CORNER -j 3`` (five mismatch samples each) at
-commit a8b8874, schematic with the comparator core extracted; commit 896ad91 gave the same
-figures:
+commit c3c6a3f, schematic with the comparator core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -102,33 +101,35 @@ figures:
      - inl_lsb
      - sigma_c (estimate)
    * - tt
-     - 60.14 to 60.45
-     - 0.16 to 0.28
-     - 0.14 to 0.23
+     - 60.20 to 60.38
+     - 0.16 to 0.27
+     - 0.17 to 0.24
      - 274 uV
    * - ss_cold
-     - 60.68 to 60.87
-     - 0.12 to 0.27
-     - 0.12 to 0.22
+     - 60.68 to 60.88
+     - 0.12 to 0.29
+     - 0.13 to 0.22
      - 194 uV
    * - ss_hot
-     - 59.96 to 60.20
-     - 0.15 to 0.28
-     - 0.23 to 0.31
+     - 59.88 to 60.12
+     - 0.16 to 0.27
+     - 0.23 to 0.32
      - 303 to 321 uV
    * - ff_hot
-     - 59.13 to 59.45
-     - 0.17 to 0.27
-     - 0.47 to 0.57
+     - 59.23 to 59.37
+     - 0.16 to 0.29
+     - 0.49 to 0.58
      - 382 uV
 
-One run took 22 to 32 s of block simulations and 3 to 5 s of model with three runs side by side,
-and 28 and 30 s in all with one run at a time (``--corner ss_cold --samples 2 -j 1``).
+One run took 32 to 43 s of block simulations and 3 to 6 s of model with three runs side by side
+and other work on the machine. Before the kick deck was added (commit a8b8874, the same figures
+within 0.1 dB) a run took 28 and 30 s in all with one run at a time (``--corner ss_cold
+--samples 2 -j 1``); the kick deck adds about 9 s.
 
 The top-plate leakage at ff_hot is 13.6 nA at 0 V, 1.76 uA at -0.2 V and 15 uA at -0.3 V (the
-NMOS stack's channel from VCM). Without noise, it moves the transition into code 972 by 0.16 LSB
+NMOS stack's channel from VCM). Without noise, it moves the transition into code 972 by 0.17 LSB
 and that into code 51 by -0.16 LSB, and those at +-0.95 V by 0.28 LSB, against the
-model without its leakage table. It is the largest term of the INL at ff_hot: 0.41 LSB from the
+model without its leakage table. It is the largest term of the INL at ff_hot: 0.39 LSB from the
 histogram without mismatch, 0.08 LSB with the leakage table set to zero (same parameters
 otherwise, seed 1).
 
