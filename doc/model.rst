@@ -122,9 +122,8 @@ commit c3c6a3f, schematic with the comparator core extracted:
      - 382 uV
 
 One run took 32 to 43 s of block simulations and 3 to 6 s of model with three runs side by side
-and other work on the machine. Before the kick deck was added (commit a8b8874, the same figures
-within 0.1 dB) a run took 28 and 30 s in all with one run at a time (``--corner ss_cold
---samples 2 -j 1``); the kick deck adds about 9 s.
+and other work on the machine, and 37 and 39 s in all with one run at a time (``--corner tt
+--samples 2 -j 1``).
 
 The top-plate leakage at ff_hot is 13.6 nA at 0 V, 1.76 uA at -0.2 V and 15 uA at -0.3 V (the
 NMOS stack's channel from VCM). Without noise, it moves the transition into code 972 by 0.17 LSB
