@@ -190,5 +190,5 @@ Planted fault
 
 ``tests/faults/arm9_half_units.patch`` builds arm 9 of cdac_half from cdac_unit256. On a patched
 copy, ``signoff sim signoff/reecap.toml model --corner tt -j 2`` at commit b26268e gave sndr_db
-15.30 to 15.34 dB, and ``--corner ff_hot -j 3`` at commit 33d59ab gave 15.10 to 15.14 dB, so the
-row sndr fails; the configuration's ``[[fault]]`` entry aims it at ``spec:sndr``.
+15.30 to 15.34 dB, ``--corner ff_hot -j 3`` at commit 33d59ab gave 15.10 to 15.14 dB, and
+``--corner ss_hot -j 3`` at commit 9d4c621 gave 15.23 to 15.26 dB, so the row sndr fails; the configuration's ``[[fault]]`` entry aims it at ``spec:sndr``.
