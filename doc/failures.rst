@@ -334,3 +334,17 @@ Without the comparator the operating point converged in under two seconds. The d
 comparator core alone on the plates, its reset and strobe inputs driven to their state between
 decisions, in place of the whole comparator with its phase logic and latch; the core is all that
 touches the plates, so the parasitic and the leakage it adds are the same.
+
+Model codes one LSB outside the transistors' at +-0.9 V
+-------------------------------------------------------
+Without mismatch, the first model gave 50 and 972 for -0.9 and +0.9 V at tt, ss_hot and ff_hot,
+where tran's transistors give 51 and 971: inside the 1 LSB of model_agreement, but not for the
+right reasons. A whole-converter transient at tt, cut to two conversions at +0.9 V with the top
+plates saved, showed the comparator deciding low at +0.365 mV, where its offset search puts the
+flip at -0.07 mV, and the plates' difference moving by -1.4 to -2.0 mV within a nanosecond of each
+clock edge. The integrating comparator kicks both plates, which float in the converter, and a
+plate whose arms sit on VREF through the switches and the bench's undecoupled 200 ohm follows the
+kick more than one whose arms sit on VSS; the offset search drives its inputs through 100 ohm and
+does not see it. The model now adds a kick term by the two arrays' shares on VREF, from a block
+simulation of the comparator on two floating arrays (-0.70 mV at tt for the arrays fully apart),
+and gives 51 and 971 at tt, ss_hot and ff_hot (50 and 972 at ss_cold, where the kick is -0.30 mV).
