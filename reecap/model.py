@@ -218,9 +218,9 @@ def measure(parameters, work, seed):
     sine = sine_codes(parameters, work, 3 * seed + 1, SINE_SAMPLES, SINE_CYCLES,
                       full_scale * 10 ** (SINE_DBFS / 20), "sine")
     sndr = sndr_db(sine, SINE_CYCLES)
-    ramp = sine_codes(parameters, work, 3 * seed + 2, HIST_SAMPLES, HIST_CYCLES,
-                      full_scale * HIST_OVERDRIVE, "histogram")
-    hits = histogram(ramp)
+    overdriven = sine_codes(parameters, work, 3 * seed + 2, HIST_SAMPLES, HIST_CYCLES,
+                            full_scale * HIST_OVERDRIVE, "histogram")
+    hits = histogram(overdriven)
     if middle_hits(hits) < MIDDLE_HITS:
         raise ModelError(f"histogram holds {middle_hits(hits):.0f} hits a middle code, under {MIDDLE_HITS}")
     dnl, inl = dnl_inl(hits)
@@ -232,7 +232,7 @@ def measure(parameters, work, seed):
 def write_records(folder, parameters, result):
     folder = Path(folder)
     with open(folder / "model_sine.csv", "w") as out:
-        out.write(f"cycles,{SINE_CYCLES}\nsample,code\n")
+        out.write(f"cycles,{SINE_CYCLES}\n")
         out.writelines(f"{k},{c}\n" for k, c in enumerate(result["sine"]))
     dnl, inl = result["dnl"], result["inl"]
     with open(folder / "model_hist.csv", "w") as out:

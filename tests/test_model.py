@@ -281,7 +281,8 @@ def test_bench_prints_its_figures_and_records(tmp_path, monkeypatch, capsys):
     assert float(figures["sndr_db"]) == pytest.approx(61.46, abs=0.2)
     assert [int(figures[f"dc_code_{k}"]) for k in range(1, 9)] == sar_code(model.TRAN_INPUTS).tolist()
     sine = (run / "model_sine.csv").read_text().splitlines()
-    assert sine[0] == f"cycles,{model.SINE_CYCLES}" and len(sine) == model.SINE_SAMPLES + 2
+    assert sine[0] == f"cycles,{model.SINE_CYCLES}" and len(sine) == model.SINE_SAMPLES + 1
+    assert sine[1] == f"0,{sine[1].split(',')[1]}" and sine[-1].startswith(f"{model.SINE_SAMPLES - 1},")
     assert (run / "model_hist.csv").read_text().startswith("code,hits,dnl_lsb,inl_lsb\n")
     assert len((run / "model_dc.csv").read_text().splitlines()) == 9
     assert (run / "model_params.csv").read_text().startswith("name,value,unit\n")
