@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -62,18 +63,21 @@ def block_parameters(work, header, netlist):
     seed; $SIGNOFF_NETLIST with the cells). Returns a dict of floats in SI units (each arm's
     capacitance c_p0..c_p10 and c_n0..c_n10, arm 10 the dummy; c_par_p, c_par_n; vcm; i_ref;
     tau_ref; v_os; sigma_c; t_int; kick_common; kick_array; vref_source; r_ref; temperature) and
-    three tables as (n, 2)
-    arrays on even grids: tau_trk (input voltage, tracking time constant), leak_p and leak_n
-    (top-plate voltage, current leaving the plate). Raises BlockError when any simulation fails
-    or any value was not measured in this run.
+    three tables as (n, 2) arrays on even grids: tau_trk (input voltage, tracking time constant),
+    leak_p and leak_n (top-plate voltage, current leaving the plate). Raises BlockError when any
+    simulation fails or any value was not measured in this run.
+
+    ngspice needs the kit's OSDI models, which signoff's start-up file loads: a command bench gets
+    it through SPICE_USERINIT_DIR; elsewhere, point that variable at a signoff run's spice folder.
+    The decks run one after the other, about 35 s in all on one core.
     """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    corner = corner_of(header)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
         if not path.is_file():
             raise BlockError(f"{path} is missing")
+    corner = corner_of(header)
     parameters = {"vref_source": corner["vref"], "r_ref": blocks.VREF_RESISTOR,
                   "temperature": corner["temp"] + 273.15}
     parameters.update(blocks.arrays(work, header, netlist))
@@ -193,7 +197,6 @@ def model_codes(parameters, vdiffs, seed, work=None):
     if not vdiffs or not all(np.isfinite(vdiffs)):
         raise ModelError("need one or more finite inputs")
     if work is None:
-        import tempfile
         with tempfile.TemporaryDirectory() as folder:
             return model_codes(parameters, vdiffs, seed, folder)
     work = Path(work)
