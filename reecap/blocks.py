@@ -6,7 +6,6 @@ files in the work folder, and is judged here: an ngspice error, a missing or sta
 value out of its physical range fails the whole set.
 """
 
-import os
 import re
 import subprocess
 from pathlib import Path
