@@ -132,6 +132,15 @@ model without its leakage table. It is the largest term of the INL at ff_hot: 0.
 histogram without mismatch, 0.08 LSB with the leakage table set to zero (same parameters
 otherwise, seed 1).
 
+The model takes the leakage at each trial's settled plate voltage, as the equations say, and so
+counts only about half of it at the ends of the range. The tran deck cut to two conversions at
++0.9 V, run at ff_hot with the top plates saved, shows the P plate settling at +0.004 V in the MSB
+trial but dipping to -0.205 V just after the sampling edge, below -0.1 V for 1.0 ns and below 0 V
+for 3.2 ns. The leakage table over that waveform gives 1.22 fC a conversion (0.31 LSB at the
+plate), the table at the settled voltages 0.64 fC (0.16 LSB). The dip is not in the equations; a
+term for it would need a block simulation of the sampling edge with phase_gen, dac_driver,
+bootstrap and cdac_half together.
+
 Against the transistor codes of tran
 ------------------------------------
 
