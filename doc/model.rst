@@ -73,7 +73,8 @@ parameter as ``parameter NAME: VALUE UNIT``, then runs the model three times wit
   bin but DC (``reecap.spectrum``);
 - ``dnl_lsb`` and ``inl_lsb``: largest magnitude of DNL and of end-point INL by code density
   (``reecap.density``) from 262144 samples of a sine 1 % over full scale with 31337 cycles, about
-  160 hits a middle code; the bench fails under 100;
+  160 hits a middle code; the bench fails under 100. The lowest and highest hit codes hold the
+  sine's tails and have no DNL; a code beyond them is missing (DNL -1);
 - ``dc_code_1`` to ``dc_code_8``: the codes of tran's eight inputs, each converted twice and the
   second code kept, as tran keeps it.
 
