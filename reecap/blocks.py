@@ -231,32 +231,28 @@ print simulated flips vos tint
 """
 
 
-def kick_deck(header, netlist):
+def kick_deck(header, netlist, p_on_vref):
     """Differential disturbance of two floating top plates while the comparator integrates.
 
-    Arrangement a: the P arms on VREF (through their switches and the bench's 200 ohm), the N
-    arms on VSS; arrangement b the mirror. The plates float at VCM from the start, every bottom
-    plate starts at its rail, and the comparator, powered up at once, is clocked at 10 ns.
+    The P arms on VREF (through their switches and the bench's 200 ohm) and the N arms on VSS,
+    or the mirror. The plates float at VCM from the start, every bottom plate starts at its rail,
+    and the comparator, powered up at once, is clocked at 10 ns. Both arrangements give the same
+    netlist but for source values and initial conditions, so a sample draws the same mismatch.
     """
     wire = _wire_loads()
-    off = "vdd"
     lines = []
     initial = []
-    for name, p_on_vref in (("a", True), ("b", False)):
-        for side, on_vref in (("p", p_on_vref), ("n", not p_on_vref)):
-            gate = "0" if on_vref else off
-            gates = _gates([gate] * 10 + [off], [gate] * 10 + [off])
-            lines.append(f"xdac{side}{name} vin 0 0 top{side}{name} vcm 0 vref_{name} vdd 0 {gates} cdac_half")
-            lines.append(f"cwtop{side}{name} top{side}{name} 0 {wire[side]}")
-            initial.append(f"v(top{side}{name})={{vdd/3}}")
-            level = "{vref}" if on_vref else "0"
-            initial += [f"v(xdac{side}{name}.b{arm})={level}" for arm in range(10)]
-            initial.append(f"v(xdac{side}{name}.b10)=0")
-        lines.append(f"rref_{name} vref_source vref_{name} {VREF_RESISTOR}")
-        lines.append(f"xbias_{name} ibias_{name} ibc_{name} pd vdd 0 bias_cell")
-        lines.append(f"iref_{name} 0 ibias_{name} dc 10u")
-        lines.append(f"xcmp_{name} topn{name} topp{name} ibc_{name} clkc pd comp_{name} vdd 0 comparator")
-        lines.append(f"ccomp_{name} comp_{name} 0 10f")
+    for side, on_vref in (("p", p_on_vref), ("n", not p_on_vref)):
+        gate = "0" if on_vref else "{vdd}"
+        lines.append(f"vpg{side} pg{side} 0 {gate}")
+        lines.append(f"vng{side} ng{side} 0 {gate}")
+        gates = _gates([f"pg{side}"] * 10 + ["vdd"], [f"ng{side}"] * 10 + ["vdd"])
+        lines.append(f"xdac{side} vin 0 0 top{side} vcm 0 vref vdd 0 {gates} cdac_half")
+        lines.append(f"cwtop{side} top{side} 0 {wire[side]}")
+        initial.append(f"v(top{side})={{vdd/3}}")
+        level = "{vref}" if on_vref else "0"
+        initial += [f"v(xdac{side}.b{arm})={level}" for arm in range(10)]
+        initial.append(f"v(xdac{side}.b10)=0")
     body = "\n".join(lines)
     conditions = "\n".join(f".ic {item}" for item in initial)
     return _preamble("comparator kick on floating top plates", header, netlist) + f"""\
@@ -264,23 +260,26 @@ def kick_deck(header, netlist):
 
 vvdd vdd 0 pwl(0 0 1n {{vdd}})
 vref_source vref_source 0 {{vref}}
+rref vref_source vref {VREF_RESISTOR}
 vcm vcm 0 {{vdd/3}}
 vin vin 0 {COMMON_MODE}
 vpd pd 0 0
-vclkc clkc_source 0 pulse(0 {{vdd}} {CLOCK_EDGE} 100p 100p 22.6273n 45.4545n)
-rclkc clkc_source clkc 100
-cwclkc clkc 0 20f
-
+iref 0 ibias dc 10u
 {body}
 {conditions}
 
+vclkc clkc_source 0 pulse(0 {{vdd}} {CLOCK_EDGE} 100p 100p 22.6273n 45.4545n)
+rclkc clkc_source clkc 100
+cwclkc clkc 0 10f
+xbias ibias ibc pd vdd 0 bias_cell
+xcmp topn topp ibc clkc pd comp vdd 0 comparator
+ccomp comp 0 10f
+
 .control
-save v(topna) v(toppa) v(topnb) v(toppb) v(xcmp_a.rst) v(xcmp_a.stb) v(xcmp_b.rst) v(xcmp_b.stb)
+save v(topn) v(topp) v(xcmp.rst) v(xcmp.stb)
 tran 20p {CLOCK_EDGE + 6e-9} uic
-let dv_a = v(topna) - v(toppa)
-let dv_b = v(topnb) - v(toppb)
-wrdata kick_a.txt dv_a v(xcmp_a.rst) v(xcmp_a.stb)
-wrdata kick_b.txt dv_b v(xcmp_b.rst) v(xcmp_b.stb)
+let dv = v(topn) - v(topp)
+wrdata kick.txt dv v(xcmp.rst) v(xcmp.stb)
 .endc
 .end
 """
@@ -452,11 +451,12 @@ def nominal_header(folder, header):
 
 
 def kick(folder, header, netlist, vdd):
-    """Average of the plates' differential disturbance over the integration, each arrangement."""
-    run_deck(folder, "kick", kick_deck(header, netlist))
+    """Mean of the plates' differential disturbance over the integration, each arrangement."""
     result = {}
-    for name in ("a", "b"):
-        data = read_columns(Path(folder) / f"kick_{name}.txt", 3)
+    for name, p_on_vref in (("a", True), ("b", False)):
+        run_deck(folder, f"kick_{name}", kick_deck(header, netlist, p_on_vref))
+        data = read_columns(Path(folder) / "kick.txt", 3)
+        (Path(folder) / "kick.txt").rename(Path(folder) / f"kick_{name}.txt")
         time, dv, reset, strobe = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
         start = _crossing(time, reset, vdd / 2, rising=False, after=CLOCK_EDGE)
         stop = _crossing(time, strobe, vdd / 2, rising=True, after=CLOCK_EDGE)
