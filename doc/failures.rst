@@ -346,5 +346,5 @@ clock edge. The integrating comparator kicks both plates, which float in the con
 plate whose arms sit on VREF through the switches and the bench's undecoupled 200 ohm follows the
 kick more than one whose arms sit on VSS; the offset search drives its inputs through 100 ohm and
 does not see it. The model now adds a kick term by the two arrays' shares on VREF, from a block
-simulation of the comparator on two floating arrays (-0.70 mV at tt for the arrays fully apart),
+simulation of the comparator on two floating arrays (-0.71 mV at tt for the arrays fully apart),
 and gives 51 and 971 at tt, ss_hot and ff_hot (50 and 972 at ss_cold, where the kick is -0.30 mV).

@@ -91,7 +91,7 @@ Results
 -------
 
 ``signoff sim signoff/reecap.toml model --corner CORNER -j 3`` (five mismatch samples each) at
-commit c3c6a3f, schematic with the comparator core extracted:
+commit af2f2f4, schematic with the comparator core extracted:
 
 .. list-table::
    :header-rows: 1
@@ -102,29 +102,29 @@ commit c3c6a3f, schematic with the comparator core extracted:
      - inl_lsb
      - sigma_c (estimate)
    * - tt
-     - 60.20 to 60.38
-     - 0.16 to 0.27
-     - 0.17 to 0.24
+     - 60.21 to 60.38
+     - 0.16 to 0.26
+     - 0.17 to 0.25
      - 274 uV
    * - ss_cold
      - 60.68 to 60.88
-     - 0.12 to 0.29
-     - 0.13 to 0.22
+     - 0.13 to 0.27
+     - 0.12 to 0.22
      - 194 uV
    * - ss_hot
-     - 59.88 to 60.12
+     - 59.85 to 60.09
      - 0.16 to 0.27
-     - 0.23 to 0.32
+     - 0.23 to 0.31
      - 303 to 321 uV
    * - ff_hot
-     - 59.23 to 59.37
-     - 0.16 to 0.29
-     - 0.49 to 0.58
+     - 59.22 to 59.41
+     - 0.16 to 0.28
+     - 0.49 to 0.59
      - 382 uV
 
-One run took 32 to 43 s of block simulations and 3 to 6 s of model with three runs side by side
-and other work on the machine, and 37 and 39 s in all with one run at a time (``--corner tt
---samples 2 -j 1``).
+One run took 29 to 50 s of block simulations and 3 to 6 s of model with three runs side by side
+and other work on the machine. One run at a time (``--corner tt --samples 2 -j 1``, commit
+9d4c621, with the kick deck's two arrangements in one run) took 37 and 39 s in all.
 
 The top-plate leakage at ff_hot is 13.6 nA at 0 V, 1.76 uA at -0.2 V and 15 uA at -0.3 V (the
 NMOS stack's channel from VCM). Without noise, it moves the transition into code 972 by 0.17 LSB
@@ -159,7 +159,7 @@ header and netlist, then ``model_codes`` with seed 1) gives:
    * - tt
      - 51 971 182 840 314 709 445 577
      - 1
-     - -0.70 mV
+     - -0.71 mV
    * - ss_cold
      - 50 972 182 840 314 709 445 577
      - 1
@@ -167,11 +167,11 @@ header and netlist, then ``model_codes`` with seed 1) gives:
    * - ss_hot
      - 51 971 182 840 314 709 445 577
      - 1
-     - -0.60 mV
+     - -0.61 mV
    * - ff_hot
      - 51 971 182 840 314 709 445 577
      - 1
-     - -0.41 mV
+     - -0.60 mV
 
 The code 709 against 708 is the model's noise: without noise (kT/C and comparator noise set to
 zero) it gives 708 at every corner. At ff_hot the -0.9 V code is 50 without the leakage table.
@@ -186,7 +186,7 @@ at -0.07 mV. Within a nanosecond of each clock edge the plates' difference moved
 -2.0 mV and back: the integrating comparator kicks both plates, which float, and a plate whose
 arms sit on VREF through the switches and the bench's 200 ohm, with no decoupling, follows the
 kick more than one whose arms sit on VSS. The offset search drives its inputs through 100 ohm and
-does not see it. The kick block simulation gives -0.70 mV at tt for the arrays fully apart, which
+does not see it. The kick block simulation gives -0.71 mV at tt for the arrays fully apart, which
 makes the comparator favour the side with fewer arms on VREF and pulls the codes at +-0.9 V in by
 about 0.3 LSB, as the transistors show; it is a gain error, not a nonlinearity. The 0.1 LSB of
 input is not in the equations.
@@ -201,4 +201,5 @@ Planted fault
 ``tests/faults/arm9_half_units.patch`` builds arm 9 of cdac_half from cdac_unit256. On a patched
 copy, ``signoff sim signoff/reecap.toml model --corner tt -j 2`` at commit b26268e gave sndr_db
 15.30 to 15.34 dB, ``--corner ff_hot -j 3`` at commit 33d59ab gave 15.10 to 15.14 dB, and
-``--corner ss_hot -j 3`` at commit 9d4c621 gave 15.23 to 15.26 dB, so the row sndr fails; the configuration's ``[[fault]]`` entry aims it at ``spec:sndr``.
+``--corner ss_hot -j 3`` at commit 9d4c621 gave 15.23 to 15.26 dB, so the row sndr fails; the
+configuration's ``[[fault]]`` entry aims it at ``spec:sndr``.
