@@ -124,7 +124,7 @@ commit af2f2f4, schematic with the comparator core extracted:
 
 One run took 29 to 50 s of block simulations and 3 to 6 s of model with three runs side by side
 and other work on the machine. One run at a time (``--corner tt --samples 2 -j 1``, commit
-9d4c621, with the kick deck's two arrangements in one run) took 37 and 39 s in all.
+eb5c988) took 34 and 38 s in all.
 
 The top-plate leakage at ff_hot is 13.6 nA at 0 V, 1.76 uA at -0.2 V and 15 uA at -0.3 V (the
 NMOS stack's channel from VCM). Without noise, it moves the transition into code 972 by 0.17 LSB
