@@ -9,13 +9,13 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/layout/comp_core.gds
 SIGNOFF_OUT ?= build/signoff
 
-.PHONY: all tran comp wake stress bias_vcm offset-corners crossings top-leak test ci gds layout datasheet flow
+.PHONY: all tran comp wake stress bias_vcm offset-corners crossings top-leak test ci gds layout datasheet flow model
 
 all: cosim
 
 include rtl/rtl.mk
 
-tran: cosim gds
+tran: cosim gds model
 	$(SIGNOFF) sim $(CONFIG) tran --corner $(CORNER)
 
 wake: cosim gds
@@ -52,13 +52,26 @@ top-leak: gds
 flow:
 	$(PYTHON) flow/flow.py
 
+# the real-number model around the controller, built once for the model bench
+MODEL_SOURCES := model/adc_analog.sv model/model_tb.sv $(RTL_SOURCES)
+MODEL_BINARY := build/model/model
+
+model: $(MODEL_BINARY)
+
+$(MODEL_BINARY): $(MODEL_SOURCES)
+	rm -rf build/model
+	mkdir -p build/model
+	verilator --binary --timing -O3 \
+	    --top-module model_tb -Mdir build/model/obj -o ../model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	    || { cat build/model/verilator.log; exit 1; }
+
 # the measurement's own packages, in a venv of the project
 $(VENV)/bin/pytest: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
-test: cosim $(VENV)/bin/pytest
+test: cosim model $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 # doc/datasheet.rst, its plots and the README's results, from the runs in SIGNOFF_OUT

@@ -313,3 +313,38 @@ only), and -50.4 mV at tt and -40.3 mV at ff_hot (both changes); with both, -55.
 and -43.8 mV at ss_hot. tran with both changes gave the tt codes at ff_hot and at ss_cold
 (51, 971, 182, 840, 314, 708, 445, 577), so the top-plate dips stay mended (``signoff sim
 signoff/reecap.toml tran --corner ff_hot,ss_cold`` and ``stress --corner ...`` on these circuits).
+
+Comparator noise estimate lost under a mismatch sample
+------------------------------------------------------
+The model bench's first run at tt with its five mismatch samples failed at sample 2: the .noise
+estimate of the comparator came out at 0.43 V, and 239 µV at sample 1 against 274 µV without
+mismatch. The estimate is taken at the operating point of a core held in its integration phase,
+where the NMOS latch is balanced on an unstable point; a mismatch draw moves that point, and the
+operating point lands on or near a latched state, where the gain from the input to the latch nodes
+is lost. The noise deck now runs on the corner's models without the sample's mismatch libraries
+(the offset search keeps them), so every sample gets the corner's estimate; the bench's range
+check on the estimate (above zero, under 10 mV) stays.
+
+No operating point for the array deck at ss_cold
+------------------------------------------------
+The model bench's array deck (both capacitor arrays, their top-plate leakage and the comparator on
+the plates) ran out of its two minutes at ss_cold in three of five mismatch samples: gmin and
+source stepping failed and ngspice fell back to a transient operating point that did not finish.
+Without the comparator the operating point converged in under two seconds. The deck now holds the
+comparator core alone on the plates, its reset and strobe inputs driven to their state between
+decisions, in place of the whole comparator with its phase logic and latch; the core is all that
+touches the plates, so the parasitic and the leakage it adds are the same.
+
+Model codes one LSB outside the transistors' at +-0.9 V
+-------------------------------------------------------
+Without mismatch, the first model gave 50 and 972 for -0.9 and +0.9 V at tt, ss_hot and ff_hot,
+where tran's transistors give 51 and 971: inside the 1 LSB of model_agreement, but not for the
+right reasons. A whole-converter transient at tt, cut to two conversions at +0.9 V with the top
+plates saved, showed the comparator deciding low at +0.365 mV, where its offset search puts the
+flip at -0.07 mV, and the plates' difference moving by -1.4 to -2.0 mV within a nanosecond of each
+clock edge. The integrating comparator kicks both plates, which float in the converter, and a
+plate whose arms sit on VREF through the switches and the bench's undecoupled 200 ohm follows the
+kick more than one whose arms sit on VSS; the offset search drives its inputs through 100 ohm and
+does not see it. The model now adds a kick term by the two arrays' shares on VREF, from a block
+simulation of the comparator on two floating arrays (-0.71 mV at tt for the arrays fully apart),
+and gives 51 and 971 at tt, ss_hot and ff_hot (50 and 972 at ss_cold, where the kick is -0.30 mV).

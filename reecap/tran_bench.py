@@ -12,7 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+from . import model
 from .bench import BenchError, emit, environment_value, main_guard, run_folder
+from .blocks import BlockError
 from .tran import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,9 +80,6 @@ def model_error_lsb(transistor, model):
 
 def model_dc_codes(work, header, netlist, inputs):
     """The model's codes for tran's inputs, its parameters from block simulations in work."""
-    from . import model
-    from .blocks import BlockError
-
     try:
         parameters = model.block_parameters(work, header, netlist)
         return np.asarray(model.model_codes(parameters, inputs, MODEL_SEED, work))
