@@ -463,8 +463,12 @@ def required(path):
     return text
 
 
-def read_table(path, columns, text=None):
-    """Numeric columns of a csv file with exactly the given header."""
+def read_table(path, columns, text=None, may_be_empty=()):
+    """Numeric columns of a csv file with exactly the given header.
+
+    A cell of a column in may_be_empty may be empty (a figure that has no value there, such as
+    the DNL of the end codes); it reads as nan.
+    """
     text = required(path) if text is None else text
     lines = [line for line in text.splitlines() if line.strip()]
     header = [cell.strip() for cell in lines[0].split(",")]
@@ -475,11 +479,12 @@ def read_table(path, columns, text=None):
         cells = line.split(",")
         if len(cells) != len(columns):
             raise DatasheetError(f"{path} line {number_line}: {len(cells)} fields, not {len(columns)}")
+        empty = [name in may_be_empty and not cell.strip() for name, cell in zip(columns, cells)]
         try:
-            values = [float(cell) for cell in cells]
+            values = [math.nan if blank else float(cell) for blank, cell in zip(empty, cells)]
         except ValueError:
             raise DatasheetError(f"{path} line {number_line}: {line!r} is not numbers") from None
-        if not all(math.isfinite(value) for value in values):
+        if not all(blank or math.isfinite(value) for blank, value in zip(empty, values)):
             raise DatasheetError(f"{path} line {number_line}: {line!r} is not finite")
         rows.append(values)
     if not rows:
@@ -539,7 +544,8 @@ def gather_plots(entries, out, config):
     row, figure = worst_figure(entries, ["dnl_stretch"])
     if figure:
         folder = run_folders(out, row, figure)[0]
-        histogram = read_table(folder / "model_hist.csv", ["code", "hits", "dnl_lsb", "inl_lsb"])
+        histogram = read_table(folder / "model_hist.csv", ["code", "hits", "dnl_lsb", "inl_lsb"],
+                               may_be_empty=("dnl_lsb", "inl_lsb"))
         plots["linearity"] = dict(figure=figure, folder=folder, histogram=histogram, limit=row.maximum)
     agreement = [entry for entry in entries if entry.row.name == "model_agreement" and entry.figures]
     if agreement:

@@ -256,9 +256,10 @@ def project(tmp_path):
         codes_axis = np.arange(1024)
         wiggle = np.clip(np.random.default_rng(sample).normal(0, dnl[(corner, sample)] / 3, 1024),
                          -dnl[(corner, sample)], dnl[(corner, sample)])
+        # the end codes have no dnl or inl, as the model bench writes them
         (folder / "model_hist.csv").write_text(
             "code,hits,dnl_lsb,inl_lsb\n"
-            + "".join(f"{c},{100 + c % 7},{d:.4f},{i:.4f}\n"
+            + "".join(f"{c},{100 + c % 7},,\n" if c in (0, 1023) else f"{c},{100 + c % 7},{d:.4f},{i:.4f}\n"
                       for c, d, i in zip(codes_axis, wiggle, np.cumsum(wiggle))))
         (folder / "model_dc.csv").write_text("vdiff_v,code\n0.1,563\n")
         (folder / "model_params.csv").write_text("name,value,unit\nunit_cap,2.13e-15,F\nsigma_comp,0.000274,V\n")
@@ -438,6 +439,13 @@ def test_garbled_plot_input_fails(project):
     path = project / "build/signoff/reecap/spec/model/ff_hot_sample_2/model_sine.csv"
     path.write_text(path.read_text().replace("cycles,", "periods,"))
     with pytest.raises(DatasheetError, match="is not 'cycles,N'"):
+        run(project)
+
+
+def test_empty_hits_cell_fails(project):
+    path = project / "build/signoff/reecap/spec/model/tt_sample_2/model_hist.csv"
+    path.write_text(path.read_text().replace("\n5,105,", "\n5,,"))
+    with pytest.raises(DatasheetError, match="model_hist.csv line 7: .* is not numbers"):
         run(project)
 
 
