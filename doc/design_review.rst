@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, by reading the specification, 
 kit's model files. A second round, after the first build, read the plan's section on the model, the
 layout and the flow against the specification and the locked limits. Each case below held for the
 design it was found on, except R16. The table gives the failing case, its severity, the fix taken
-and the bench or test that covers it, and its state with the run that gave the figure. B1 to B3
+and the bench or test that covers it, and its state with the run that gave the figure. B1 to B6
 were found while building and running the design, not by the review.
 
 .. list-table::
@@ -62,8 +62,8 @@ were found while building and running the design, not by the review.
      - A DAC arm made as one scaled plate misses its ratio by the plate's edge term (DNL of 2.8 LSB).
      - serious
      - Arm i is 2^i unit capacitors, each its own instance.
-     - tran (row adc_codes); the model's DNL once the model exists
-     - arms built of unit instances; adc_codes met (clean-clone CI at fd2ad47); the model's DNL is pending with the model
+     - tran (row adc_codes); model (row dnl_stretch)
+     - met: adc_codes 0.5 LSB at every corner; the model's largest DNL 0.128 to 0.280 LSB over 4 corners and 5 samples each, INL at most 0.59 LSB (clean-clone CI at de7b6f5)
    * - R8
      - Without pre-gain the comparator misses its decision-time and offset budgets.
      - serious
@@ -89,7 +89,7 @@ were found while building and running the design, not by the review.
      - Locked row model_agreement: the model's codes against the transistor codes of the same eight
        inputs, at most 1 LSB at every corner, a missing code failing.
      - tran (row model_agreement)
-     - pending: the model is not built, so model_agreement is not measured
+     - met: model_err_lsb 1 at every corner (clean-clone CI at de7b6f5); the model codes equal the transistor codes but for one input that the model's noise moves by one code (709 against 708), and at ss_cold the end codes (50 and 972 against 51 and 971)
    * - R11
      - Whether DOUT survives power-down was left open, and PD is the controller's only reset.
      - moderate
@@ -103,7 +103,7 @@ were found while building and running the design, not by the review.
      - serious
      - The model keeps each side's leaked charge from trial to trial, to the end of the conversion.
      - model_agreement at ff_hot
-     - pending with the model; the leakage bench gives the current against V_top down to -0.4 V, which the model's leaked charge needs since most of it flows in the dips at each bit step
+     - met: the model keeps each side's leaked charge, its current from a table of the top plate's leakage against V_top from -0.4 to 1.0 V simulated at the corner; model_err_lsb 1 at ff_hot (clean-clone CI at de7b6f5), where the end code falls to 50 without the table. Not modelled: the plate's dip to -0.2 V in the first 3 ns after the sampling edge (about 0.16 LSB more leaked charge at ff_hot, +0.9 V); see the model's document
    * - R13
      - The SNDR budget leaves out top-plate leakage: the +-0.9 V codes move 1.4 LSB at ff_hot, and a
        sine near full scale drives the plate to about -0.03 V, where the error grows (about 53.7 dB
@@ -112,7 +112,7 @@ were found while building and running the design, not by the review.
      - A leakage line in the budget, and the top-plate leakage lowered until the ff_hot +-0.9 V codes
        are within 0.3 LSB of tt's.
      - tran at ff_hot against tt (rows adc_codes, model_agreement); sndr at ff_hot
-     - met for the transistors: the ff_hot codes equal tt's at all eight inputs (clean-clone CI at fd2ad47), after the ground switches were made to close later (dips below VSS cut from -0.33 to -0.22 V); sndr pending with the model
+     - met: the ff_hot codes equal tt's at all eight inputs, after the ground switches were made to close later (dips below VSS cut from -0.33 to -0.22 V); sndr at ff_hot 59.22 to 59.41 dB over 5 samples, the worst of the four corners (clean-clone CI at de7b6f5)
    * - R14
      - CI passes 30 minutes once the model, its faults and the flow land (tran 32 to 34 minutes a
        corner, wake 18 to 19, with 8 cores busy).
@@ -128,7 +128,7 @@ were found while building and running the design, not by the review.
      - tran becomes a command bench with the leaf cells in its cell list and writes the whole-ADC
        deck and the block decks itself.
      - model_agreement
-     - pending with the model: tran is still a deck with a post
+     - met: tran runs as a command, writes its deck from the corner's header and the cells' netlist, and the model's block simulations from the same two files (clean-clone CI at de7b6f5)
    * - R16
      - Read kind models as taking no layout key for comp_core (wrong: the key is accepted, and a cell
        without a layout is simulated from its schematic).
@@ -162,3 +162,35 @@ were found while building and running the design, not by the review.
        when every search step simulated.
      - comp (own row comp_tdec_cold_high), comp_offset
      - mended: comp_tdec_cold_high 2.92 ns (clean-clone CI at fd2ad47); all 80 offset samples at ss_cold and ff_hot simulated every step
+   * - B4
+     - Found while writing the controller's SDC: sar_ctrl leaves SLEEP on the synchroniser's first
+       stage (sync[0]), while pd_a uses the second; a PD release close to a clock edge can carry a
+       metastable first stage into the state register and WAKE.
+     - moderate
+     - None yet: leave SLEEP on sync[1] (one more cycle of wake time, about 817 ns against 1000),
+       with the RTL bench's first-DRDY edge and tran's input schedule moved by one cycle.
+     - flow (its SDC times PD as a signal of the clock's domain: recovery and removal met); no
+       bench releases PD at a clock edge
+     - open: not mended
+   * - B5
+     - Found while fitting the model to tran's codes: the integrating comparator kicks the two
+       floating top plates, and a plate whose arms sit on VREF (200 ohm, no decoupling) follows
+       more than one on VSS, a difference of about 0.7 mV at tt that the offset search, driving its
+       inputs through 100 ohm, cannot see. The model gave 50 and 972 where the transistors give 51
+       and 971.
+     - moderate (model)
+     - A kick term in the model's comparator, in proportion to the difference of the two arrays'
+       shares on VREF, from a block simulation of the comparator on two floating arrays.
+     - tran (row model_agreement)
+     - met: model_err_lsb 1 at every corner (clean-clone CI at de7b6f5)
+   * - B6
+     - Found while building the model: the plan's reference drop, 200 ohm times the frame's average
+       reference current (5.8 uA at tt, 1.2 mV), is not there at any decision, since the bench's
+       VREF has no decoupling and each step settles in 0.6 to 1.2 ns, long before the decision; it
+       would widen the +-0.9 V codes by 0.55 LSB, the opposite of what the transistors show.
+     - moderate (model)
+     - The model drops VREF by the current still flowing when the comparator decides (2 to 46 nA,
+       at most 9 uV), from a block simulation of the MSB arm's settling.
+     - tran (row model_agreement)
+     - met: model_err_lsb 1 at every corner (clean-clone CI at de7b6f5); a decoupled VREF on the user's chip would need the
+       frame's average instead

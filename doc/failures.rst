@@ -348,3 +348,11 @@ kick more than one whose arms sit on VSS; the offset search drives its inputs th
 does not see it. The model now adds a kick term by the two arrays' shares on VREF, from a block
 simulation of the comparator on two floating arrays (-0.71 mV at tt for the arrays fully apart),
 and gives 51 and 971 at tt, ss_hot and ff_hot (50 and 972 at ss_cold, where the kick is -0.30 mV).
+
+make datasheet stopped on the model's end codes in CI
+-----------------------------------------------------
+The first clean-clone CI run with the model (85fb769) ended with every sign-off item as expected,
+but ``make datasheet`` stopped on ``model_hist.csv``: the model bench writes the DNL and INL of the
+end codes 0 and 1023 as empty cells, since a code density has no width for them, and the
+generator read every cell as a number. The generator now reads empty DNL and INL cells as no
+value, still fails on an empty hits cell, and its test runs write the end codes as the bench does.
