@@ -120,7 +120,7 @@ were found while building and running the design, not by the review.
      - Hold logic shared once in phase_gen, a shorter wake bench, circuit faults aimed at short
        benches only.
      - the time that .ci/run prints
-     - partly met: clean-clone CI took 25 minutes at fd2ad47 (tran 19.6 to 22.4 minutes a corner against the 20 aimed at, wake 9.2 to 10.0 against 12) and 32 minutes at e2eff00 (tran 26.2 to 28.3, wake 11.9 to 12.8)
+     - unmet: clean-clone CI took 44 minutes at de7b6f5 and 59 at 85fb769, with the model, its fault and the flow: the spec check 32 and 44 minutes (tran 27.5 to 29.5 and 38 to 41 minutes a corner, the model's block simulations and runs about 1 minute of it; wake 12.9 to 13.9 and 17 to 18), and the faults 10.4 and 12.7 minutes, nearly all of it the sndr fault's 20 model runs one after another (31 to 45 s each). Before the model it took 25 minutes at fd2ad47 and 32 at e2eff00. tran's deck, unchanged, took 21 minutes at tt in the run at fd2ad47 and 33 minutes alone on this machine at 10:00 the same day, so the machine's speed varied by about 1.6 between runs. A tran reltol of 3e-4 in place of 1e-4 cut 30 cycles at tt from 308 to 208 s with the same codes; it was not taken, since it was not run at the other corners
    * - R15
      - A post cannot run the model's block simulations at the corner, since only a command bench gets
        the corner's header and netlist.
