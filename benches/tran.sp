@@ -68,6 +68,8 @@ cdrdy drdy 0 5f
 + v(dout6) v(dout7) v(dout8) v(dout9) i(vdd) i(vref) v(vref_source) v(vdd)
 + v(xadc.trk) v(xadc.cmpen) v(xadc.pda) v(xadc.wake) v(xadc.b0) v(xadc.b9) v(xadc.bn0) v(xadc.bn9)
 
+* 3e-4 in place of the configuration's 1e-4 cuts about a third of the time points
+.options reltol=3e-4
 .tran 1n {tstop} uic
 
 .control

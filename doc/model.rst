@@ -46,7 +46,7 @@ Each side (P, N) has its own arms, parasitic, sampled input and leaked charge.
        kick = kick_common + kick_array (x_P - x_N), x = share of the array's capacitance (arms 0
        to 9) on VREF in this trial
      - v_os: binary search of the input where the decision flips, as the comp_offset bench does
-       it (12 steps over +-25 mV, one decision each from power-up); sigma_c: .noise estimate of
+       it (9 steps over +-25 mV, to 0.1 mV, one decision each from power-up); sigma_c: .noise estimate of
        the core in its integration phase, as the comp bench makes it, at the corner's models
        without the sample's mismatch (see the design failure notes); kick: the comparator on two
        floating arrays at VCM, clocked once, P arms on VREF and N arms on VSS and the mirror;
@@ -191,7 +191,7 @@ makes the comparator favour the side with fewer arms on VREF and pulls the codes
 about 0.3 LSB, as the transistors show; it is a gain error, not a nonlinearity. The 0.1 LSB of
 input is not in the equations.
 
-The shortened offset search of the model bench (12 steps over +-25 mV, decision at 10 ns) and the
+The shortened offset search of the model bench (then 12 steps over +-25 mV, now 9, decision at 10 ns) and the
 comp_offset bench's own (14 steps over +-50 mV, decision at 20 ns) gave 1.5686 and 1.5717 mV on
 the same sample header (tt sample 4).
 
