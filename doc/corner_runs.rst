@@ -204,27 +204,27 @@ side.
      - Clean-clone CI before the hold moved
      - This design's before run (9 to 11 runs on 8 cores)
      - Clean-clone CI at fd2ad47, and at e2eff00
-     - Clean-clone CI with the model at de7b6f5, and at 85fb769
+     - Clean-clone CI with the model at 4050fd5; at de7b6f5 and 85fb769
    * - tran
      - 32 to 34 min
      - 49.3 to 51.4 min
      - 19.6 (ss_hot), 20.2 (ff_hot), 21.2 (tt), 22.4 min (ss_cold); 26.2 to 28.3 min
-     - 27.5 (ss_hot), 27.6 (ff_hot), 28.2 (tt), 29.5 min (ss_cold), the model's part about 1 min of each; 38.2 to 41.0 min
+     - 18.3 (ss_hot), 18.4 (tt), 18.8 (ff_hot), 19.3 min (ss_cold) at a relative tolerance of 3e-4, the model's part about 1 min of each; 27.5 to 29.5 and 38.2 to 41.0 min at 1e-4
    * - wake
      - 18 to 19 min
      - 26.2 min (tt)
      - 9.2 to 10.0 min; 11.9 to 12.8 min
-     - 12.9 to 13.9 min; 17.1 to 18.2 min
+     - 12.1 to 12.7 min; 12.9 to 13.9 and 17.1 to 18.2 min
    * - stress
      - 8 min
      -
      - 4.5 to 4.8 min; 5.9 to 6.5 min
-     - 5.6 to 6.0 min; 8.2 to 8.7 min
+     - 5.6 to 6.3 min; 5.6 to 6.0 and 8.2 to 8.7 min
    * - whole CI
      - 30 to 36 min
      -
      - 25 min; 32 min
-     - 44 min; 59 min
+     - 36 min; 44 and 59 min
 
 The before run is ``signoff sim signoff/reecap.toml tran --corner tt,ss_cold,ss_hot,ff_hot -j 4``
 and ``wake --corner tt`` at commit 086e724, with other runs beside them. The last column is
@@ -239,6 +239,6 @@ CI changed, gave the same figures. tran stays above the 20 minutes aimed at.
 With the model, the same column adds two rows' worth of work: the model bench's 20 runs (31 to 45 s
 each at de7b6f5, side by side with the transistor benches) and the faults, which signoff runs after
 the spec check; the sndr fault reruns the 20 model runs one after another (10.4 min of faults at
-de7b6f5, 12.7 at 85fb769). The figures of both runs are equal row for row. The flow bench took
+de7b6f5, 12.7 at 85fb769, 9.8 at 4050fd5). The figures of the runs at de7b6f5 and 85fb769 are equal row for row; at 4050fd5, with tran's relative tolerance at 3e-4 and the model's offset search at 9 steps, tran's codes, step recovery, bridge levels and model agreement are the same at every corner, its power 67.77 against 67.84 uW, and the model's figures moved by at most 0.06 dB (sndr) and 0.02 LSB (dnl). The flow bench took
 about 2 minutes. The machine's speed varied between runs: tran's unchanged deck took 21 minutes at
 tt in the run at fd2ad47 and 33 minutes alone at 10:00 the same day.

@@ -63,7 +63,7 @@ were found while building and running the design, not by the review.
      - serious
      - Arm i is 2^i unit capacitors, each its own instance.
      - tran (row adc_codes); model (row dnl_stretch)
-     - met: adc_codes 0.5 LSB at every corner; the model's largest DNL 0.128 to 0.280 LSB over 4 corners and 5 samples each, INL at most 0.59 LSB (clean-clone CI at de7b6f5)
+     - met: adc_codes 0.5 LSB at every corner; the model's largest DNL 0.121 to 0.279 LSB over 4 corners and 5 samples each, INL at most 0.60 LSB (clean-clone CI at 4050fd5)
    * - R8
      - Without pre-gain the comparator misses its decision-time and offset budgets.
      - serious
@@ -89,7 +89,7 @@ were found while building and running the design, not by the review.
      - Locked row model_agreement: the model's codes against the transistor codes of the same eight
        inputs, at most 1 LSB at every corner, a missing code failing.
      - tran (row model_agreement)
-     - met: model_err_lsb 1 at every corner (clean-clone CI at de7b6f5); the model codes equal the transistor codes but for one input that the model's noise moves by one code (709 against 708), and at ss_cold the end codes (50 and 972 against 51 and 971)
+     - met: model_err_lsb 1 at every corner (clean-clone CI at 4050fd5); the model codes equal the transistor codes but for one input that the model's noise moves by one code (709 against 708), and at ss_cold the end codes (50 and 972 against 51 and 971)
    * - R11
      - Whether DOUT survives power-down was left open, and PD is the controller's only reset.
      - moderate
@@ -103,7 +103,7 @@ were found while building and running the design, not by the review.
      - serious
      - The model keeps each side's leaked charge from trial to trial, to the end of the conversion.
      - model_agreement at ff_hot
-     - met: the model keeps each side's leaked charge, its current from a table of the top plate's leakage against V_top from -0.4 to 1.0 V simulated at the corner; model_err_lsb 1 at ff_hot (clean-clone CI at de7b6f5), where the end code falls to 50 without the table. Not modelled: the plate's dip to -0.2 V in the first 3 ns after the sampling edge (about 0.16 LSB more leaked charge at ff_hot, +0.9 V); see the model's document
+     - met: the model keeps each side's leaked charge, its current from a table of the top plate's leakage against V_top from -0.4 to 1.0 V simulated at the corner; model_err_lsb 1 at ff_hot (clean-clone CI at 4050fd5), where the end code falls to 50 without the table. Not modelled: the plate's dip to -0.2 V in the first 3 ns after the sampling edge (about 0.16 LSB more leaked charge at ff_hot, +0.9 V); see the model's document
    * - R13
      - The SNDR budget leaves out top-plate leakage: the +-0.9 V codes move 1.4 LSB at ff_hot, and a
        sine near full scale drives the plate to about -0.03 V, where the error grows (about 53.7 dB
@@ -112,7 +112,7 @@ were found while building and running the design, not by the review.
      - A leakage line in the budget, and the top-plate leakage lowered until the ff_hot +-0.9 V codes
        are within 0.3 LSB of tt's.
      - tran at ff_hot against tt (rows adc_codes, model_agreement); sndr at ff_hot
-     - met: the ff_hot codes equal tt's at all eight inputs, after the ground switches were made to close later (dips below VSS cut from -0.33 to -0.22 V); sndr at ff_hot 59.22 to 59.41 dB over 5 samples, the worst of the four corners (clean-clone CI at de7b6f5)
+     - met: the ff_hot codes equal tt's at all eight inputs, after the ground switches were made to close later (dips below VSS cut from -0.33 to -0.22 V); sndr at ff_hot 59.21 to 59.41 dB over 5 samples, the worst of the four corners (clean-clone CI at 4050fd5)
    * - R14
      - CI passes 30 minutes once the model, its faults and the flow land (tran 32 to 34 minutes a
        corner, wake 18 to 19, with 8 cores busy).
@@ -120,7 +120,7 @@ were found while building and running the design, not by the review.
      - Hold logic shared once in phase_gen, a shorter wake bench, circuit faults aimed at short
        benches only.
      - the time that .ci/run prints
-     - unmet: clean-clone CI took 44 minutes at de7b6f5 and 59 at 85fb769, with the model, its fault and the flow: the spec check 32 and 44 minutes (tran 27.5 to 29.5 and 38 to 41 minutes a corner, the model's block simulations and runs about 1 minute of it; wake 12.9 to 13.9 and 17 to 18), and the faults 10.4 and 12.7 minutes, nearly all of it the sndr fault's 20 model runs one after another (31 to 45 s each). Before the model it took 25 minutes at fd2ad47 and 32 at e2eff00. tran's deck, unchanged, took 21 minutes at tt in the run at fd2ad47 and 33 minutes alone on this machine at 10:00 the same day, so the machine's speed varied by about 1.6 between runs. A tran reltol of 3e-4 in place of 1e-4 cut 30 cycles at tt from 308 to 208 s with the same codes; it was not taken, since it was not run at the other corners
+     - unmet against the 30 minutes aimed at: clean-clone CI took 36 minutes at 4050fd5, with the model, its fault and the flow: the spec check 24.8 minutes (tran 18.3 to 19.3 minutes a corner, the model's block simulations and runs about 1 minute of it; wake 12.1 to 12.7), the faults 9.8 minutes, nearly all of it the sndr fault's 20 model runs one after another (26 to 31 s each), and the comparator core's configuration, the tests and the datasheet the rest. tran's relative tolerance went from 1e-4 to 3e-4 (a third fewer time points, the same codes at every corner, power 67.77 against 67.84 uW) and the model's offset search from 12 to 9 steps; before that CI took 44 minutes at de7b6f5 and 59 at 85fb769. The machine's speed varied between runs: tran's unchanged deck took 21 minutes at tt in the run at fd2ad47 and 33 minutes alone at 10:00 the same day
    * - R15
      - A post cannot run the model's block simulations at the corner, since only a command bench gets
        the corner's header and netlist.
@@ -128,7 +128,7 @@ were found while building and running the design, not by the review.
      - tran becomes a command bench with the leaf cells in its cell list and writes the whole-ADC
        deck and the block decks itself.
      - model_agreement
-     - met: tran runs as a command, writes its deck from the corner's header and the cells' netlist, and the model's block simulations from the same two files (clean-clone CI at de7b6f5)
+     - met: tran runs as a command, writes its deck from the corner's header and the cells' netlist, and the model's block simulations from the same two files (clean-clone CI at 4050fd5)
    * - R16
      - Read kind models as taking no layout key for comp_core (wrong: the key is accepted, and a cell
        without a layout is simulated from its schematic).
@@ -182,7 +182,7 @@ were found while building and running the design, not by the review.
      - A kick term in the model's comparator, in proportion to the difference of the two arrays'
        shares on VREF, from a block simulation of the comparator on two floating arrays.
      - tran (row model_agreement)
-     - met: model_err_lsb 1 at every corner (clean-clone CI at de7b6f5)
+     - met: model_err_lsb 1 at every corner (clean-clone CI at 4050fd5)
    * - B6
      - Found while building the model: the plan's reference drop, 200 ohm times the frame's average
        reference current (5.8 uA at tt, 1.2 mV), is not there at any decision, since the bench's
@@ -192,5 +192,5 @@ were found while building and running the design, not by the review.
      - The model drops VREF by the current still flowing when the comparator decides (2 to 46 nA,
        at most 9 uV), from a block simulation of the MSB arm's settling.
      - tran (row model_agreement)
-     - met: model_err_lsb 1 at every corner (clean-clone CI at de7b6f5); a decoupled VREF on the user's chip would need the
+     - met: model_err_lsb 1 at every corner (clean-clone CI at 4050fd5); a decoupled VREF on the user's chip would need the
        frame's average instead

@@ -26,7 +26,7 @@ comparator's plus input is top_n, so a high decision keeps the bit under trial.
 ## Results
 
 <!-- results: written by make datasheet -->
-Written by `make datasheet` (reecap/datasheet.py) from the sign-off run in /tmp/ci_clone4/build/signoff, verdict OPEN, commit de7b6f5, 2026-12-25 13:07 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
+Written by `make datasheet` (reecap/datasheet.py) from the sign-off run in /tmp/ci_clone5/build/signoff, verdict OPEN, commit 4050fd5, 2026-12-25 13:49 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
 
 | row | kind | limit | worst figure | at | corners | source | state |
 |---|---|---|---|---|---|---|---|
@@ -35,16 +35,16 @@ Written by `make datasheet` (reecap/datasheet.py) from the sign-off run in /tmp/
 | adc_codes | locked | at most 2 LSB | 0.5 LSB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
 | wake_time | locked | at most 1000 ns | 771.82 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
 | pd_current | locked | at most 5 uA | 2.6338 uA | ff_hot | ff_hot | schematic, comp_core extracted | met on the schematic |
-| power | locked | at most 350 uW | 67.837 uW | tt | tt | schematic, comp_core extracted | met on the schematic |
-| sndr | locked | at least 54 dB | 59.224 dB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic |
+| power | locked | at most 350 uW | 67.772 uW | tt | tt | schematic, comp_core extracted | met on the schematic |
+| sndr | locked | at least 54 dB | 59.214 dB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic |
 | adc_codes_tt | locked | at most 2 LSB | 0.5 LSB | tt | tt | schematic, comp_core extracted | met on the schematic |
 | model_agreement | locked | at most 1 LSB | 1 LSB | tt | tt, ss_cold, ss_hot, ff_hot | model and schematic, comp_core extracted | met on the schematic |
 | rtl_bench | locked | at most 0 | 0 | tt | tt | RTL | met |
 | flow_setup_slack | locked | at least 0 ns | 3.6854 ns | tt | tt | RTL | met |
 | flow_hold_slack | locked | at least 0 ns | 0.2453 ns | tt | tt | RTL | met |
 | flow_violations | locked | at most 0 | 0 | tt | tt | RTL | met |
-| sndr_stretch | stretch | at least 58 dB | 59.224 dB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
-| dnl_stretch | stretch | at most 0.5 LSB | 0.2797 LSB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
+| sndr_stretch | stretch | at least 58 dB | 59.214 dB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
+| dnl_stretch | stretch | at most 0.5 LSB | 0.2788 LSB | ss_cold sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
 | comp_tdec_cold_high | own | at most 5 ns | 2.924 ns | ss_cold vdd=1.32 | ss_cold vdd=1.32 | schematic, comp_core extracted | met on the schematic |
 | stress_headroom | own | at least 0 mV | -55.27 mV | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic | missed on the schematic, pending |
 | bridge_levels | own | at most 20 mV | 2.2204e-13 mV | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
