@@ -333,7 +333,7 @@ def source(row, figure, folder):
     if figure.netlist == "layout":
         return "extracted"
     if figure.netlist == "configured":
-        return "RTL"
+        return "routed netlist (OpenROAD)" if row.bench == "flow" else "RTL"
     text = figure.netlist
     if figure.row == "model_agreement":
         text = f"model and {text}"

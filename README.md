@@ -40,9 +40,9 @@ Written by `make datasheet` (reecap/datasheet.py) from the sign-off run in /tmp/
 | adc_codes_tt | locked | at most 2 LSB | 0.5 LSB | tt | tt | schematic, comp_core extracted | met on the schematic |
 | model_agreement | locked | at most 1 LSB | 1 LSB | tt | tt, ss_cold, ss_hot, ff_hot | model and schematic, comp_core extracted | met on the schematic |
 | rtl_bench | locked | at most 0 | 0 | tt | tt | RTL | met |
-| flow_setup_slack | locked | at least 0 ns | 3.6854 ns | tt | tt | RTL | met |
-| flow_hold_slack | locked | at least 0 ns | 0.2453 ns | tt | tt | RTL | met |
-| flow_violations | locked | at most 0 | 0 | tt | tt | RTL | met |
+| flow_setup_slack | locked | at least 0 ns | 3.6854 ns | tt | tt | routed netlist (OpenROAD) | met |
+| flow_hold_slack | locked | at least 0 ns | 0.2453 ns | tt | tt | routed netlist (OpenROAD) | met |
+| flow_violations | locked | at most 0 | 0 | tt | tt | routed netlist (OpenROAD) | met |
 | sndr_stretch | stretch | at least 58 dB | 59.214 dB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
 | dnl_stretch | stretch | at most 0.5 LSB | 0.2788 LSB | ss_cold sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
 | comp_tdec_cold_high | own | at most 5 ns | 2.924 ns | ss_cold vdd=1.32 | ss_cold vdd=1.32 | schematic, comp_core extracted | met on the schematic |
