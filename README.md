@@ -26,7 +26,7 @@ comparator's plus input is top_n, so a high decision keeps the bit under trial.
 ## Results
 
 <!-- results: written by make datasheet -->
-Written by `make datasheet` (reecap/datasheet.py) from the sign-off run in /tmp/ci_clone5/build/signoff, verdict OPEN, commit 4050fd5, 2026-12-25 13:49 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
+Written by `make datasheet` (reecap/datasheet.py) from the sign-off run in /tmp/ci_clone6/build/signoff, verdict OPEN, commit 8197e88, 2026-12-25 14:27 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
 
 | row | kind | limit | worst figure | at | corners | source | state |
 |---|---|---|---|---|---|---|---|
