@@ -356,3 +356,23 @@ but ``make datasheet`` stopped on ``model_hist.csv``: the model bench writes the
 end codes 0 and 1023 as empty cells, since a code density has no width for them, and the
 generator read every cell as a number. The generator now reads empty DNL and INL cells as no
 value, still fails on an empty hits cell, and its test runs write the end codes as the bench does.
+
+State machine left SLEEP on the synchroniser's first flip-flop
+--------------------------------------------------------------
+Found while writing the controller's SDC (design review B4): PD's release passed two flip-flops on
+CLK to pd_a, but the state register left SLEEP and raised WAKE on the first one (sync[0]), and every
+register of sar_ctrl left reset with PD itself. A release close to a rising edge can leave the first
+flip-flop undecided at that edge, and the next edge carried it into the state register and WAKE,
+with no cycle to resolve; the other registers' reset release had no timing against CLK at all. The
+two flip-flops are now a reset synchroniser: PD clears them at once, every other register is reset
+by the second one's output, and only that output releases them, so SLEEP is left at the third rising
+edge after the release instead of the second; pd_a still falls at the second, so the analog part is
+out of power-down for one cycle before WAKE opens VCM's fast leg, every switch as in the boost
+cycle. The first DRDY now comes at the 18th rising edge (wake_time 817.26 ns at tt, ``signoff sim
+signoff/reecap.toml wake --corner tt``, one cycle over the 771.79 ns of the clean-clone CI run at
+8197e88; wake_vcm 0.544 % against 0.546 %), tran's level changes and its stop moved one cycle later
+(the same eight codes at tt, model_err_lsb 1), and the flow times the registers' reset release from
+the synchroniser (recovery and removal met; removal is the worst hold path, 0.238 ns at the fast
+corner). The RTL bench releases PD at ten times from half a cycle before to 2 ns after a rising
+edge, and at the edge's own time taken at that edge and at the next, and checks every pin at each
+edge up to the first DRDY; the controller before the fix fails 2797 of its pin checks.

@@ -28,8 +28,11 @@ set chip_outputs [get_ports {dout[*] drdy}]
 set_input_delay {*}$outside -clock_fall -max 6.0 [get_ports comp]
 set_input_delay {*}$outside -clock_fall -min 0.2 [get_ports comp]
 
-# pd: a register of the chip's 22 MHz domain: its clock to output and the wire across
-# the chip take up to 30% of the period; next to the macro it can arrive at once
+# pd: clears the two-flop reset synchroniser at once, and every other register through
+# it; its release may come at any time, as the second flip-flop gives the first a cycle
+# to resolve. Budgeted as a register of the chip's 22 MHz domain: its clock to output
+# and the wire across the chip take up to 30% of the period; next to the macro it can
+# arrive at once
 set_input_delay {*}$outside -max [expr {0.3 * $clk_period}] [get_ports pd]
 set_input_delay {*}$outside -min 0.0 [get_ports pd]
 

@@ -744,7 +744,7 @@ PINS = [
     ("VREF", "in", "1.0 V reference"),
     ("IBIAS", "in", "10 µA bias current"),
     ("CLK", "in", "22 MHz conversion clock"),
-    ("PD", "in", "power-down, high asserts asynchronously"),
+    ("PD", "in", "power-down, high asserts asynchronously, release synchronised to CLK"),
     ("DOUT[9:0]", "out", "output code, offset binary"),
     ("DRDY", "out", "high for one cycle when DOUT holds a new code"),
     ("VDD, VSS", "supply", "1.08 V to 1.32 V"),
@@ -752,8 +752,9 @@ PINS = [
 
 PINS_NOTE = """\
 DOUT is valid from one DRDY pulse to the next while PD is low. PD clears DOUT and DRDY at once, so a
-code must be captured before PD is raised. After PD is released the first DRDY follows within 20 clock
-cycles. The ideal code is floor(512·Vdiff/VREF + 512), clipped to 0 to 1023."""
+code must be captured before PD is raised. The release of PD may come at any time: it reaches the
+controller through two flip-flops on CLK, and the first DRDY follows at the 18th rising edge of CLK
+after it, within 20 clock cycles. The ideal code is floor(512·Vdiff/VREF + 512), clipped to 0 to 1023."""
 
 CONDITIONS = [
     ("supply VDD", "1.08", "1.2", "1.32", "V"),

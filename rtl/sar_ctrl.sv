@@ -25,14 +25,28 @@ module sar_ctrl #(
 
   state_t     state;
   logic [1:0] sync;
+  logic       run;
   logic [7:0] track_left;
   logic [3:0] trial_bit;
   logic [9:0] trial_mask;
   logic [9:0] decided;
   logic       armed;
 
-  // pd release reaches the logic through two flip-flops
-  assign pd_a = ~sync[1];
+  // reset synchroniser: pd clears both flip-flops at once, and its release
+  // reaches the rest of the controller only through both (run = sync[1]), so
+  // a release near a clock edge that leaves the first flip-flop undecided has
+  // a cycle to resolve before any other register leaves reset
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      sync <= 2'b00;
+    end else begin
+      sync <= {sync[0], 1'b1};
+    end
+  end
+
+  assign run = sync[1];
+  assign pd_a = ~run;
+
   // bn stays low until the first trial: after a release the N arms would
   // otherwise jump to VREF under floating top plates, which the first track
   // then drags below VSS through the opened ground switches
@@ -42,9 +56,11 @@ module sar_ctrl #(
   assign trial_mask = 10'd1 << trial_bit;
   assign decided = comp ? b : b & ~trial_mask;
 
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) begin
-      sync <= 2'b00;
+  // every other register leaves reset on run alone, at the second rising
+  // edge after the release, and first moves at the third; pd still clears
+  // them, dout and drdy too, at once through the synchroniser
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) begin
       state <= SLEEP;
       trk <= 1'b0;
       cmp_en <= 1'b0;
@@ -56,14 +72,12 @@ module sar_ctrl #(
       dout <= 10'd0;
       drdy <= 1'b0;
     end else begin
-      sync <= {sync[0], 1'b1};
       drdy <= 1'b0;
       case (state)
+        // the first edge out of reset
         SLEEP: begin
-          if (sync[0]) begin
-            state <= BOOST;
-            wake <= 1'b1;
-          end
+          state <= BOOST;
+          wake <= 1'b1;
         end
 
         // boost capacitors charge for one cycle before the first track

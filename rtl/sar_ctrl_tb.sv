@@ -5,7 +5,11 @@ module sar_ctrl_tb;
   localparam int PERIOD = 45454;
   localparam int HALF = PERIOD / 2;
   localparam int FIRST_TRACK = 4;
-  localparam int FIRST_DRDY_EDGE = 2 + 1 + FIRST_TRACK + 10;
+  // rising edges after the release: pd_a falls at the second (synchroniser),
+  // wake rises at the third (state leaves SLEEP), then boost, track and trials
+  localparam int PD_A_EDGE = 2;
+  localparam int WAKE_EDGE = PD_A_EDGE + 1;
+  localparam int FIRST_DRDY_EDGE = WAKE_EDGE + 1 + FIRST_TRACK + 10;
   localparam int FRAME = 11;
   localparam int FIRST_DRDY_LIMIT = 20;
   localparam real VREF = 1.0;
@@ -83,6 +87,9 @@ module sar_ctrl_tb;
 
   logic   started = 1'b0;
   time    release_time = 0;
+  logic   release_on_edge = 1'b0;
+  logic   release_late = 1'b0;
+  integer lead = 0;
   integer edges_since_release = 0;
   integer drdy_count = 0;
   integer segment_drdy = 0;
@@ -189,9 +196,12 @@ module sar_ctrl_tb;
     end
   end
 
-  // pins at each rising edge after release: wake, first frame, then frames of 11 cycles
+  // pins at each rising edge after release: wake, first frame, then frames of 11 cycles.
+  // A release at a rising edge's own time may be taken at that edge or at the next, as a
+  // synchroniser's first flip-flop resolves either way: the first edge counted after it
+  // then takes the alignment (lead) from pd_a, and every other pin is checked against it
   always @(posedge clk) begin
-    if (started && pd === 1'b0) begin
+    if (started && pd === 1'b0 && $time > release_time) begin
       logic expect_pd_a;
       logic expect_wake;
       logic expect_trk;
@@ -203,11 +213,13 @@ module sar_ctrl_tb;
       n = edges_since_release;
       #1;
       if (pd === 1'b0) begin
+        if (n == 1 && release_on_edge) lead = pd_a === 1'b0 ? 1 : 0;
+        n = n + lead;
         if (n < FIRST_DRDY_EDGE) begin
-          expect_pd_a = n < 2;
-          expect_wake = n >= 2 && n <= 2 + FIRST_TRACK;
-          expect_trk = n >= 3 && n <= 2 + FIRST_TRACK;
-          expect_cmp_en = n > 2 + FIRST_TRACK;
+          expect_pd_a = n < PD_A_EDGE;
+          expect_wake = n >= WAKE_EDGE && n <= WAKE_EDGE + FIRST_TRACK;
+          expect_trk = n > WAKE_EDGE && n <= WAKE_EDGE + FIRST_TRACK;
+          expect_cmp_en = n > WAKE_EDGE + FIRST_TRACK;
           expect_drdy = 1'b0;
         end else begin
           m = (n - FIRST_DRDY_EDGE) % FRAME;
@@ -235,9 +247,13 @@ module sar_ctrl_tb;
     repeat (hold_cycles) @(posedge clk);
   endtask
 
+  // release_late: after the flip-flops of an edge at the same time have seen pd high
   task automatic mark_release;
-    pd = 1'b0;
+    if (release_late) pd <= 1'b0;
+    else pd = 1'b0;
     release_time = $time;
+    release_on_edge = 1'b0;
+    lead = 0;
     edges_since_release = 0;
     segment_drdy = 0;
     segment_first = 1'b1;
@@ -261,12 +277,29 @@ module sar_ctrl_tb;
     @(posedge clk);
     #(release_offset);
     mark_release;
+    release_on_edge = release_offset % PERIOD == 0;
     wait_conversions(conversions);
     repeat (pd_cycles) @(posedge clk);
     power_down(pd_offset, hold_cycles);
     check(CHECK_DRDY_COUNT, segment_drdy == conversions,
           $sformatf("%0d conversions before power-down, %0d expected", segment_drdy, conversions));
   endtask
+
+  // release times against a rising edge: mid-cycle, then from 2 ns before to 2 ns after
+  function automatic int edge_offset(input int k);
+    case (k)
+      0: return -HALF;
+      1: return -2000;
+      2: return -1000;
+      3: return -300;
+      4: return -1;
+      5: return 0;
+      6: return 1;
+      7: return 300;
+      8: return 1000;
+      default: return 2000;
+    endcase
+  endfunction
 
   integer code;
   integer step;
@@ -330,6 +363,14 @@ module sar_ctrl_tb;
                 2 + (step % 3), step, (step % 2) ? HALF / 2 : HALF + HALF / 2, 1 + (step % 4));
       end
     end
+
+    // release around a rising edge and at its own time, each power-down mid-conversion;
+    // at its own time once more, the release then taken at the next edge
+    for (step = 0; step < 10; step = step + 1)
+      segment(PERIOD + edge_offset(step), 2, 1 + (step % 3), HALF, 2);
+    release_late = 1'b1;
+    segment(PERIOD, 2, 1, HALF, 2);
+    release_late = 1'b0;
 
     // power-down while drdy is high, a short pulse mid-conversion, and during the wake sequence
     segment(20, 3, 0, 100, 2);

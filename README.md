@@ -66,14 +66,15 @@ Written by `make datasheet` (reecap/datasheet.py) from the sign-off run in /tmp/
 | VREF | in | 1.0 V reference |
 | IBIAS | in | 10 µA bias current |
 | CLK | in | 22 MHz conversion clock |
-| PD | in | power-down, high asserts asynchronously |
+| PD | in | power-down, high asserts asynchronously, release synchronised to CLK |
 | DOUT[9:0] | out | output code, offset binary |
 | DRDY | out | high for one cycle when DOUT holds a new code |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
 DOUT is valid from one DRDY pulse to the next while PD is low. PD clears DOUT and DRDY at once, so a
-code must be captured before PD is raised. After PD is released the first DRDY follows within 20 clock
-cycles.
+code must be captured before PD is raised. The release of PD may come at any time: it reaches the
+controller through two flip-flops on CLK, and the first DRDY follows at the 18th rising edge of CLK
+after it, within 20 clock cycles.
 
 ## Set-up
 
