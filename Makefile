@@ -15,8 +15,14 @@ all: cosim
 
 include rtl/rtl.mk
 
+# the whole converter at CORNER into TRAN_OUT (not the sign-off run that make datasheet reads), then
+# the eight codes against ideal from the bench's log in each run folder
+TRAN_OUT ?= build/tran
+
 tran: cosim gds model
-	$(SIGNOFF) sim $(CONFIG) tran --corner $(CORNER)
+	@echo "make tran: the whole converter on transistors at $(CORNER), then the model; about 20 minutes a corner on one core, printing nothing until the corner ends"
+	$(SIGNOFF) sim $(CONFIG) tran --corner $(CORNER) --out $(TRAN_OUT); status=$$?; \
+	    $(PYTHON) -m reecap.tran_report $(TRAN_OUT) || status=1; exit $$status
 
 wake: cosim gds
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
@@ -74,9 +80,10 @@ $(VENV)/bin/pytest: requirements.txt
 test: cosim model $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-# doc/datasheet.rst, its plots and the README's results, from the runs in SIGNOFF_OUT
+# doc/datasheet.rst, its plots and the README's results, from the runs in SIGNOFF_OUT; RAN says in
+# words what made those runs (.ci/run passes RAN=.ci/run; unset, reecap/datasheet.py's default)
 datasheet: $(VENV)/bin/pytest
-	$(VENV)/bin/python -m reecap.datasheet --signoff-out $(SIGNOFF_OUT)
+	$(VENV)/bin/python -m reecap.datasheet --signoff-out $(SIGNOFF_OUT) $(if $(RAN),--ran "$(RAN)")
 
 # comparator core: draw, extract, simulate extracted at tt, own rule checks, picture
 gds: $(CORE_GDS)

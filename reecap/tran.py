@@ -7,6 +7,8 @@ from .bench import (BenchError, average, crossings, emit, environment_value, loa
 from .codes import code_error_lsb, ideal_code, read_codes
 
 CLOCK_PERIOD = 1 / 22e6
+# first line of the table of the eight dc codes in the bench's log, which make tran prints (tran_report)
+CODES_HEADER = "input_v      code  ideal  error_lsb  code_after_step"
 BRIDGED = ["xadc.trk", "xadc.cmpen", "xadc.pda", "xadc.wake", "xadc.b0", "xadc.b9",
            "xadc.bn0", "xadc.bn9", "drdy"] + [f"dout{i}" for i in range(10)]
 
@@ -65,7 +67,7 @@ def measure(folder, vdd, vref):
     dc_codes = np.array([found[-1] for _, found in levels])
     ideal = ideal_code(level_inputs, vref)
     worst, errors = code_error_lsb(dc_codes, ideal)
-    print("input_v      code  ideal  error_lsb  code_after_step")
+    print(CODES_HEADER)
     for (value, found), target, error in zip(levels, ideal, errors):
         print(f"{value:+.5f}  {found[-1]:5d}  {target:5d}  {error:+9.2f}  {found[0]:5d}")
     emit("code_err_lsb", worst)
