@@ -83,9 +83,16 @@ Netgen and `signoff`, the project's sign-off tool. Two commands do all the set-u
 checks:
 
 ```
-make tran          # builds the controller library, draws the comparator core, converts the eight DC inputs at tt
 make test          # installs the Python packages into .venv, then runs the pytest cases
+make tran          # builds the controller library, draws the comparator core, converts the eight DC inputs at tt
 ```
+
+`make tran` runs the whole converter on transistors at `CORNER` (tt by default), then the model at the
+same corner, into `build/tran`. It prints nothing while ngspice runs; at the end it prints the bench's
+figures and rows, then the eight DC inputs with their codes, the ideal codes and the error after offset
+removal, read from the bench's log `build/tran/spec/tran/tt/command.log`. On a fresh clone of commit
+5f401ac, after `make test`, it took 17 minutes at tt (17.3 minutes of CPU time): it runs one process
+at a time, so that is the time on one core of this machine (8 cores, shared with other runs at the time).
 
 `.ci/run` checks for the system tools, calls `make test` and `make gds`, then runs
 `signoff run` on both configurations, `signoff/reecap.toml` (kind models, the whole converter) and
@@ -96,7 +103,7 @@ tran (20 to 22 and 26 to 28 minutes each, run side by side).
 
 | target | what it runs |
 |---|---|
-| `make tran`, `make wake`, `make stress`, `make bias_vcm` | one bench at `CORNER` (tt by default) |
+| `make tran`, `make wake`, `make stress`, `make bias_vcm` | one bench at `CORNER` (tt by default); tran into `build/tran`, the others into `build/signoff/reecap`, which they empty first |
 | `make comp` | decision time and the 40 offset samples at `CORNER` |
 | `make gds` | draws `build/layout/comp_core.gds` |
 | `make layout` | draws, extracts, runs comp on the extracted core at tt, measures LU.b and the wide-line spacing, redraws `doc/comp_core_layout.png` |
