@@ -49,6 +49,13 @@ xdn8 bn8 hold pd pgn8 ngn8 vdd 0 dac_driver
 xdn9 bn9 hold pd pgn9 ngn9 vdd 0 dac_driver
 xdn10 0 hold pd pgn10 ngn10 vdd 0 dac_driver
 
+* threshold replicas for the switch gap: a diode-connected input switch and reference
+* switch at 100 nA per square (constant-current threshold), their sources on their wells
+ivtn vdd vtn 6.4u
+xvtn vtn vtn 0 0 sg13_lv_nmos w=8.32u l=0.13u ng=4
+ivtp vtp 0 3.2u
+xvtp vtp vtp vdd vdd sg13_lv_pmos w=4.16u l=0.13u ng=2
+
 * comparator input load, both top plates
 ctopp topp 0 10f
 ctopn topn 0 10f
@@ -56,10 +63,17 @@ ctopn topn 0 10f
 .tran 0.1n 1727n uic
 .save v(vdd) v(vinp) v(vinn) v(vref) v(vcm) v(trk) v(pd) v(topsw) v(trkd) v(clkc)
 + v(gp) v(gn) v(bulkp) v(bulkn) v(topp) v(topn)
-+ v(xbp.trkb) v(xbp.en) v(xbp.en_rc) v(xbp.en_m1) v(xbp.en_m2) v(xbp.trk_drive) v(xbp.trk_rc) v(xbp.trkb_late) v(xbp.enb) v(xbp.top) v(xbp.x) v(xbp.x_mid)
-+ v(xbn.trkb) v(xbn.en) v(xbn.en_rc) v(xbn.en_m1) v(xbn.en_m2) v(xbn.trk_drive) v(xbn.trk_rc) v(xbn.trkb_late) v(xbn.enb) v(xbn.top) v(xbn.x) v(xbn.x_mid)
++ v(xbp.trk_in) v(xbp.pd_in) v(xbp.trkb) v(xbp.pdb) v(xbp.en_m) v(xbp.en) v(xbp.en_rc)
++ v(xbp.trk_drive) v(xbp.trk_rc) v(xbp.trkb_late) v(xbp.enb) v(xbp.top) v(xbp.x) v(xbp.x_mid) v(xbp.vin_f) v(xbp.en_fb)
++ v(xbn.trk_in) v(xbn.pd_in) v(xbn.trkb) v(xbn.pdb) v(xbn.en_m) v(xbn.en) v(xbn.en_rc)
++ v(xbn.trk_drive) v(xbn.trk_rc) v(xbn.trkb_late) v(xbn.enb) v(xbn.top) v(xbn.x) v(xbn.x_mid) v(xbn.vin_f) v(xbn.en_fb)
 + v(xcp.b0) v(xcp.b1) v(xcp.b2) v(xcp.b3) v(xcp.b4) v(xcp.b5) v(xcp.b6) v(xcp.b7) v(xcp.b8) v(xcp.b9) v(xcp.b10)
 + v(xcn.b0) v(xcn.b1) v(xcn.b2) v(xcn.b3) v(xcn.b4) v(xcn.b5) v(xcn.b6) v(xcn.b7) v(xcn.b8) v(xcn.b9) v(xcn.b10)
++ v(vinp_ideal) v(vinn_ideal) v(clk) v(cmpen) v(hold) v(vtn) v(vtp)
++ v(pgp0) v(pgp1) v(pgp2) v(pgp3) v(pgp4) v(pgp5) v(pgp6) v(pgp7) v(pgp8) v(pgp9) v(pgp10)
++ v(ngp0) v(ngp1) v(ngp2) v(ngp3) v(ngp4) v(ngp5) v(ngp6) v(ngp7) v(ngp8) v(ngp9) v(ngp10)
++ v(pgn0) v(pgn1) v(pgn2) v(pgn3) v(pgn4) v(pgn5) v(pgn6) v(pgn7) v(pgn8) v(pgn9) v(pgn10)
++ v(ngn0) v(ngn1) v(ngn2) v(ngn3) v(ngn4) v(ngn5) v(ngn6) v(ngn7) v(ngn8) v(ngn9) v(ngn10)
 
 .control
 run

@@ -38,8 +38,14 @@ xtrkd_p TRKD dly3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 * hold of every dac driver: TRKD, with its fall delayed until the boosted gates are low
 xtrkd_d1_n trkd_mid TRKD VSS VSS sg13_lv_nmos w=0.15u l=1u
 xtrkd_d1_p trkd_mid TRKD VDD VDD sg13_lv_pmos w=0.3u l=1u
-xtrkd_d2_n trkd_late trkd_mid VSS VSS sg13_lv_nmos w=0.15u l=1u
-xtrkd_d2_p trkd_late trkd_mid VDD VDD sg13_lv_pmos w=0.3u l=1u
+* the input switches must be off before the first reference or ground switch
+* closes: near VIN = VREF the gate falls only with the well, 1 to 2.6 ns after
+* TRKD, so the hold waits about 3 ns more: 50 squares of rppd, about 13 kohm,
+* into about 100 fF (100 squares into 150 fF gave 9 to 15 ns)
+xtrkd_r trkd_mid trkd_rc VSS rppd w=0.5u l=25u
+xtrkd_c trkd_rc VSS cap_cmim w=8u l=8u
+xtrkd_d2_n trkd_late trkd_rc VSS VSS sg13_lv_nmos w=0.15u l=1u
+xtrkd_d2_p trkd_late trkd_rc VDD VDD sg13_lv_pmos w=0.3u l=1u
 xhold_nor_n1 hold_b TRKD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xhold_nor_n2 hold_b trkd_late VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xhold_nor_p1 hold_m TRKD VDD VDD sg13_lv_pmos w=1.2u l=0.13u

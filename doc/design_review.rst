@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading the specification, the plan and the
 kit's model files. A second round, after the first build, read the plan's section on the model, the
-layout and the flow against the specification and the locked limits. Each case below held for the
+layout and the flow against the specification and the locked limits. A third round (R17 to R23) read
+the plan's next steps: every device within the supply, the low-power range and the drawn arrays;
+its findings on the later steps are listed with the test that is to cover them, not yet built. Each case below held for the
 design it was found on, except R16. The table gives the failing case, its severity, the fix taken
 and the bench or test that covers it, and its state with the run that gave the figure. B1 to B6
 were found while building and running the design, not by the review.
@@ -137,6 +139,67 @@ were found while building and running the design, not by the review.
        which comp_core each bench simulated.
      - comp, comp_offset run folders
      - closed: the run folders' cells.spice hold the comp_core extracted by Magic and no other comp_core
+   * - R17
+     - A 34-cycle track lets GATE sag below its floor at ff_hot: xdischarge, off with about 1.14 V
+       across it, leaks about 16 nA, 48 mV off the boost capacitor over 33 more cycles against a
+       gate_overdrive margin of 12 to 18 mV.
+     - serious
+     - The low-power frame keeps the one-cycle track and idles after the LSB, so the sampling edge
+       is the one signed off.
+     - stress (own row gate_overdrive, at the four corners of CI; the crossings by make crossings);
+       lp_codes (not yet built: the low-power range is the next step)
+     - open: gate_overdrive is a row now (STATE_R17); the low-power frame is not yet built
+   * - R18
+     - A break-before-make of 0.3 ns at ss_hot undoes the late ground close that keeps the top
+       plates over VSS at each bit step (R13); a faster close dipped ff_hot to -0.33 V and moved the
+       -0.9 V code from 51 to 52.
+     - serious
+     - The late ground close stays; the arms' edges are to be ordered so that an arm leaves VREF only
+       once the rising arms hold theirs. The stress bench prints each bit step's lowest top-plate
+       level at every corner, ff_hot among them.
+     - stress (the printed table of bit steps, figure top_low_v); tran at ff_hot (adc_codes,
+       model_agreement)
+     - STATE_R18
+   * - R19
+     - The low-power budget does not close: with the bias on for 12 of 44 cycles and the divider as
+       it is, 24.4 uW against a 25 uW row before any repair adds charge.
+     - serious
+     - A divider leg of about 2.5 uA in the low-power range, matched within 0.1 %, and the bias on
+       one cycle before the first trial: about 17.8 uW.
+     - lp_power at tt, VDD and VREF apart; the VCM error after each change of range
+     - not yet built (the low-power range is the next step)
+   * - R20
+     - CI cannot absorb a low-power bench at four corners: about 200 CPU-minutes today, about 250
+       with it, 125 minutes on 2 cores against CI's 120-minute stop.
+     - serious
+     - The mode changes and one low-power frame ride in the wake bench; a two-frame lp bench at tt
+       alone; .ci/run prints its CPU-minutes, and this step cuts CI to 150 CPU-minutes first.
+     - the wall and CPU-minutes that .ci/run prints, on 8 cores and on one clean clone pinned to
+       2 cores
+     - STATE_R20
+   * - R21
+     - Drawing the arrays disarms the fault that moves the model: arm9_half_units.patch edits xarm9
+       in cdac_half.sp, which no bench simulates once the arms run from the extracted array.
+     - serious
+     - That fault moves into the layout script, and a new circuit fault in a schematic leaf that the
+       model reads takes its place.
+     - signoff run with the drawn arrays, every planted fault caught
+     - not yet built (the drawn arrays are the third step)
+   * - R22
+     - The LP pin passes two flops, so a change in a frame's last two cycles cannot reach the next
+       frame; the d_cosim port loses bits above 31.
+     - lesser
+     - The first frame that starts three or more edges after a change runs in the new range; the RTL
+       bench changes LP at every phase of a frame; bias_off goes into the result vector.
+     - rtl (row rtl_bench), with LP
+     - not yet built (the low-power range is the next step)
+   * - R23
+     - Arm weights against a lone extracted unit read heavy, since the TOP plane couples to the
+       exposed Metal5 around every unit; the kit's rules give a pitch of about 1.74 x 2.58 um.
+     - lesser
+     - Arm weights are compared against the array's mean unit (total / 1024).
+     - cap_array (own row of the arm-weight error)
+     - not yet built (the drawn arrays are the third step)
    * - B1
      - Found in the stress bench: with VIN near VREF the boosted gate falls only with the well, so the
        input switches open 1.2 to 2.6 ns after the sampling edge while the ground switches close,

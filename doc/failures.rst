@@ -376,3 +376,58 @@ the synchroniser (recovery and removal met; removal is the worst hold path, 0.23
 corner). The RTL bench releases PD at ten times from half a cycle before to 2 ns after a rising
 edge, and at the edge's own time taken at that edge and at the next, and checks every pin at each
 edge up to the first DRDY; the controller before the fix fails 2797 of its pin checks.
+
+Terminal-pair stress of the bootstrap, the switch gap and the input dip: the attempts
+-----------------------------------------------------------------------------------
+stress_headroom missed by -50.4 mV at tt, -55.3 at ss_cold, -43.8 at ss_hot and -40.3 at ff_hot at
+a2346ce (clean-clone CI at fd2ad47 and a rerun at tt and ss_hot). The stress bench also gained two
+rows for finding B1, switch_gap (the input switches off at least 0.2 ns before the first reference or
+ground switch turns on, thresholds from diode-connected replicas of an input and a reference switch
+in the bench) and input_dip (the input's move from its 100 ohm source from the sampling edge to 5 ns
+after that switch, at most 5 mV), and gate_overdrive became a row. It also prints the lowest
+top-plate level of each bit step at every corner. Each attempt below was run with ``signoff sim
+signoff/reecap.toml stress --corner ...`` on the circuits as they then stood; headroom, switch gap
+and input dip at each corner run.
+
+What a row at 0 mV asks. Several devices sit at exactly the supply across a terminal pair at rest:
+xcharge gate to source (GATE on VSS, its top plate on VDD) while off, and every CMOS gate's PMOS gate
+to source or NMOS drain to source. Headroom can therefore be 0 at best, never 20 mV, and it is 0
+only if no node of the bootstrap or the input switches is ever kicked outward past its rail, by any
+amount. An inverter of 2 um and 1 um into 10 fF at tt, driven by an ideal source, overshoots its rail
+by 36 mV with a 0.1 ns input edge, 13 mV at 0.3 ns, 3.7 mV at 1 ns and 1.2 mV at 3 ns (a deck of its
+own, not kept): slower edges shrink the kicks but never end them.
+
+1. Edges into the bootstrap slowed by an rc of 0.3 ns on TRK and PD (7.8 kohm into 40 fF), the
+   enable NOR's stacked PMOS replaced by a pull-up from driven nodes (pdb, en_m), caps on trkb,
+   trkb_late, en and trk_drive; in dac_driver, a falling arm's reference switch opened about 0.5 ns
+   later (pull-down of 0.15/1 um into 3x3 um), so that it leaves VREF once the rising arms hold
+   theirs; the shared hold in phase_gen delayed by an rc of 26 kohm into 150 fF. tt -204.8 mV,
+   ss_hot -258.5 mV: with its reference switch open while arm 9 still rose, the N side's arm 8 was
+   lifted to 1.40 V at tt (xcn.xin8 source to bulk). A reference switch on with about 1.3 kohm holds
+   its 0.5 pF arm only within R C dV/dt, about 0.2 V for a top plate rising 0.25 V/ns. The
+   bootstrap's own worst was -24.8 mV, its PD input kicked 24 mV under VSS through its 7.8 kohm by
+   the gates it drives. Switch gap 9.2 and 15.5 ns; input dip 110.8 and 73.3 mV: with the hold
+   delayed, the dip stood where the well falls, since xbottom_low pulled the well down while GATE,
+   still on the boost capacitor near VIN = VREF, held xfollow on from VIN to the well.
+2. dac_driver as before; xfollow's source behind a transmission gate (vin_f) that opens as soon as
+   en falls, before the well is pulled down; the input rcs at 2.1 kohm into 150 fF; enb's cap 8x8 um;
+   the hold's rc 13 kohm into 100 fF. tt -26.4 mV, where the input source was pulled 26 mV under VSS
+   at VIN = 0 by the input switches' channel charge as GATE fell through 4 um in 50 ps (xiso_p
+   source to bulk); ss_hot -44.1 mV (arm 8 lifted to 1.123 V while it floats between its switches,
+   as before). Gap 6.5 and 11.7 ns, dip 26.4 and 14.4 mV.
+3. xdischarge 1 um, enb's rise about 2.5 ns. tt -45.1 mV: vin_f, floating once the gate and xfollow
+   are off, was kicked 45 mV under VSS by the bottom plates' edges, and GATE 27 mV under VSS through
+   the weaker discharge; ss_hot -43.9 mV. Gap 5.6 and 10.4 ns, dip 14.4 and 7.8 mV.
+4. vin_f held to the well while off; a 4 um hold on GATE turned on by X through an rc. tt -39.5 mV
+   (en_fb, the gate's PMOS drive, kicked 39 mV under VSS by its 8 um PMOS), ss_hot -43.9 mV. Gap 5.6
+   and 10.3 ns, dip 10.4 and 6.2 mV; gate_overdrive fell from 60.8 to 36.8 mV at tt, as the hold
+   device held GATE against the boost capacitor at each track start before its rc let go.
+5. en_fb driven by 2/4 um into 8x8 um and the gate's PMOS at 4 um; xdischarge 0.5 um; enb's rise
+   about 5 ns through a 0.6/0.5 um PMOS. tt -14.0 mV, ss_hot -43.6 mV, ff_hot -20.3 mV (the hold's
+   rc node kicked over VDD at track start); gap 4.6, 8.6, 4.4 ns; dip 5.7, 2.5, 9.1 mV; but
+   gate_overdrive 0.5 mV at ff_hot (32.8 mV at tt).
+6. The GATE hold removed, xdischarge back at 4 um; X raised over about 1 ns by a 0.3/0.5 um PMOS,
+   then held at VDD by a 1 um PMOS once the delayed TRK (trk_rc) falls, and in power-down. tt
+   -21.8 mV (X kicked 22 mV under VSS while weakly held), ss_hot -43.8 mV, ff_hot -17.0 mV; gap 4.8,
+   8.9, 4.5 ns; dip 7.3, 4.4, 12.4 mV, since the weak PMOS edges are 2.5 times faster at ff_hot
+   than at tt; gate_overdrive 48.5, 30.9 and 7.9 mV.

@@ -198,6 +198,62 @@ def switch_lead(time, gate, vin, vdd, edges):
     return least
 
 
+def first_after(time, values, level, rising, start):
+    """First crossing of level after start, or None."""
+    found = crossings(time, values, level, rising)
+    found = found[found > start]
+    return float(found[0]) if len(found) else None
+
+
+def switch_gap(time, gate, vin, bottoms, pgs, ngs, vref, vtn, vtp, edges, within=30e-9):
+    """Per sampling edge: (input switches off, first reference or ground switch on) in seconds.
+
+    The input switches are off once GATE stands below max(VIN, every bottom plate) plus the
+    NMOS threshold; a reference switch is on once its gate is below VREF less the PMOS
+    threshold, a ground switch once its gate is above the NMOS threshold. The thresholds are
+    the bench's diode-connected replicas at the same corner.
+    """
+    level = np.maximum(vin, np.max(bottoms, axis=0)) + vtn
+    drive = np.concatenate([vref - vtp - pgs, ngs - vtn])
+    found = []
+    for edge in edges:
+        inside = (time >= edge) & (time <= edge + within)
+        at_edge = int(np.searchsorted(time, edge))
+        if np.any(drive[:, at_edge] > 0):
+            raise StressError(f"a reference or ground switch is on at the sampling edge {edge * 1e9:.1f} ns")
+        off = first_after(time, gate - level, 0.0, False, edge - 5e-9)
+        ons = [first_after(time, row, 0.0, True, edge) for row in drive]
+        ons = [t for t in ons if t is not None and t <= edge + within]
+        if off is None or not ons or not np.any(inside):
+            raise StressError(f"no switch edges within {within * 1e9:.0f} ns of the sampling edge {edge * 1e9:.1f} ns")
+        found.append((off, min(ons)))
+    return found
+
+
+def input_dip(time, vin, ideal, edges, ons, after=5e-9):
+    """Largest |VIN - its ideal source| from each sampling edge to `after` past its first switch on."""
+    worst = 0.0
+    for edge, on in zip(edges, ons):
+        inside = (time >= edge) & (time <= on + after)
+        worst = max(worst, float(np.max(np.abs(vin[inside] - ideal[inside]))))
+    return worst
+
+
+def bit_steps(time, clk, cmpen, vdd):
+    """(start, end) of each bit step: from a rising CLK edge to the next, CMPEN high between them."""
+    rises = crossings(time, clk, vdd / 2, True)
+    steps = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        if value_at(time, cmpen, (start + end) / 2) > vdd / 2:
+            steps.append((float(start), float(end)))
+    return steps
+
+
+def lowest_in(time, signal, start, end):
+    inside = (time >= start) & (time < end)
+    return float(np.min(signal[inside]))
+
+
 def supply(run_dir):
     text = os.environ.get("SIGNOFF_VDD")
     if text:
@@ -232,7 +288,13 @@ def measure(run_dir):
     if len(windows) < 2:
         raise StressError(f"only {len(windows)} full tracks in the run")
     edges = sampling_edges(time, topsw, windows, vdd)
+    vref = vector(vectors, "v(vref)")
+    vtn = value_at(time, vector(vectors, "v(vtn)"), time[-1])
+    vtp = vdd - value_at(time, vector(vectors, "v(vtp)"), time[-1])
     overdrive, settle, lead = np.inf, 0.0, np.inf
+    gap, dip, gaps = np.inf, 0.0, []
+    lows = {}
+    steps_of = bit_steps(time, vector(vectors, "v(clk)"), vector(vectors, "v(cmpen)"), vdd)
     for side in ("p", "n"):
         gate = vector(vectors, f"v(g{side})")
         vin = vector(vectors, f"v(vin{side})")
@@ -243,6 +305,16 @@ def measure(run_dir):
             raise StressError(f"no track after a full-scale input step on side {side}")
         settle = max(settle, top_error(time, top, vcm, [edges[i] for i in steps]))
         lead = min(lead, switch_lead(time, gate, vin, vdd, edges))
+        bottoms = np.array([vector(vectors, f"v(xc{side}.b{i})") for i in range(11)])
+        pgs = np.array([vector(vectors, f"v(pg{side}{i})") for i in range(11)])
+        ngs = np.array([vector(vectors, f"v(ng{side}{i})") for i in range(11)])
+        pairs = switch_gap(time, gate, vin, bottoms, pgs, ngs, vref, vtn, vtp, edges)
+        for edge, (off, on) in zip(edges, pairs):
+            gaps.append((side, edge, value_at(time, vin, edge), on - off))
+        gap = min(gap, min(on - off for off, on in pairs))
+        ideal = vector(vectors, f"v(vin{side}_ideal)")
+        dip = max(dip, input_dip(time, vin, ideal, edges, [on for _, on in pairs]))
+        lows[side] = [lowest_in(time, top, a, b) for a, b in steps_of]
     return {
         "devices": len(devices),
         "worst": f"{device} {pair}",
@@ -251,6 +323,14 @@ def measure(run_dir):
         "gate_overdrive_v": overdrive,
         "top_settle_mv": settle * 1000,
         "lead_ns": lead * 1e9,
+        "switch_gap_ns": gap * 1e9,
+        "input_dip_mv": dip * 1000,
+        "top_low_v": min(min(v) for v in lows.values()),
+        "vtn": vtn,
+        "vtp": vtp,
+        "gaps": gaps,
+        "steps": steps_of,
+        "lows": lows,
     }
 
 
@@ -265,7 +345,16 @@ def main():
         print(f"stress: {error}", file=sys.stderr)
         return 1
     print(f"# {result['devices']} devices checked, worst {result['worst']} at {result['peak_v']:.4f} V")
-    for name in ("headroom_mv", "gate_overdrive_v", "top_settle_mv", "lead_ns"):
+    print(f"# switch gap per sampling edge, thresholds {result['vtn']:.3f} V (NMOS) and {result['vtp']:.3f} V (PMOS)")
+    print("# side  edge_ns  vin_v  gap_ns")
+    for side, edge, vin, gap in result["gaps"]:
+        print(f"# {side:4s} {edge * 1e9:8.2f} {vin:6.3f} {gap * 1e9:7.3f}")
+    print("# lowest top-plate level in each bit step, V")
+    print("# step  start_ns    top_p    top_n")
+    for k, (start, _) in enumerate(result["steps"]):
+        print(f"# {k:4d} {start * 1e9:9.2f} {result['lows']['p'][k]:8.4f} {result['lows']['n'][k]:8.4f}")
+    for name in ("headroom_mv", "gate_overdrive_v", "top_settle_mv", "lead_ns",
+                 "switch_gap_ns", "input_dip_mv", "top_low_v"):
         print(f"{name} = {result[name]:.4g}")
     return 0
 

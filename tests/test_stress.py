@@ -214,3 +214,54 @@ def test_sequence_wave_rejects_changes_out_of_order():
     wave.set(10.0, 1)
     with pytest.raises(ValueError):
         wave.set(5.0, 0)
+
+
+def _gap_case(on_delay):
+    """GATE falls from 2.2 V over 1 ns from 66 ns; one ground switch closes on_delay after the edge."""
+    time = np.arange(60e-9, 100e-9, 0.01e-9)
+    edge = 66e-9
+    vin = np.full_like(time, 1.0)
+    gate = np.clip(2.2 - 2.2 * (time - edge) / 1e-9, 0.0, 2.2)
+    bottoms = np.full((2, len(time)), 1.0)
+    vref = np.full_like(time, 1.0)
+    pgs = np.full((2, len(time)), 1.2)
+    ngs = np.zeros((2, len(time)))
+    ngs[1] = np.clip((time - edge - on_delay) / 0.5e-9, 0.0, 1.0) * 1.2
+    return time, edge, gate, vin, bottoms, pgs, ngs, vref
+
+
+def test_switch_gap_known_answer():
+    time, edge, gate, vin, bottoms, pgs, ngs, vref = _gap_case(2e-9)
+    (off, on), = stress.switch_gap(time, gate, vin, bottoms, pgs, ngs, vref, 0.4, 0.4, [edge])
+    # gate below 1.0 + 0.4 V at 0.3636 ns, ground gate above 0.4 V at 2 + 0.1667 ns
+    assert off - edge == pytest.approx(0.8 / 2.2 * 1e-9, abs=0.02e-9)
+    assert on - edge == pytest.approx(2e-9 + 0.4 / 2.4 * 1e-9, abs=0.02e-9)
+
+
+def test_switch_gap_negative_on_overlap():
+    time, edge, gate, vin, bottoms, pgs, ngs, vref = _gap_case(0.1e-9)
+    (off, on), = stress.switch_gap(time, gate, vin, bottoms, pgs, ngs, vref, 0.4, 0.4, [edge])
+    assert on - off < 0
+
+
+def test_switch_gap_fails_when_a_switch_is_on_at_the_edge():
+    time, edge, gate, vin, bottoms, pgs, ngs, vref = _gap_case(2e-9)
+    pgs[0] = 0.0
+    with pytest.raises(stress.StressError):
+        stress.switch_gap(time, gate, vin, bottoms, pgs, ngs, vref, 0.4, 0.4, [edge])
+
+
+def test_input_dip_known_answer():
+    time = np.arange(0, 20e-9, 0.01e-9)
+    ideal = np.full_like(time, 1.0)
+    vin = ideal - 0.004 * ((time > 8e-9) & (time < 9e-9)) - 0.05 * (time > 18e-9)
+    assert stress.input_dip(time, vin, ideal, [5e-9], [7e-9]) == pytest.approx(0.004)
+
+
+def test_bit_steps_follow_cmpen():
+    vdd = 1.2
+    time = np.arange(0, 500e-9, 0.05e-9)
+    clk = np.where((time % 50e-9) < 25e-9, vdd, 0.0)
+    cmpen = np.where((time > 100.2e-9) & (time < 300.2e-9), vdd, 0.0)
+    steps = stress.bit_steps(time, clk, cmpen, vdd)
+    assert [round(a * 1e9) for a, _ in steps] == [100, 150, 200, 250]
