@@ -25,8 +25,10 @@ rsrcn srcn inn 100
 ctopp inp 0 2.2p
 ctopn inn 0 2.2p
 
-* one decision: clkc rises at 20 ns, through 100 ohm with 100 ps edges
-vclkc clkc_source 0 pulse(0 {vdd} 20n 100p 100p 22.6273n 45.4545n)
+* one decision: clkc rises at 15 ns, through 100 ohm with 100 ps edges; the offsets
+* are those of an edge at 20 ns or 30 ns within one search step (6.1 uV), and an
+* edge at 10 ns, before the power-up has settled, moves them by up to 24 uV
+vclkc clkc_source 0 pulse(0 {vdd} 15n 100p 100p 22.6273n 45.4545n)
 rclkc clkc_source clkc 100
 cwclkc clkc 0 10f
 
@@ -39,7 +41,9 @@ set num_threads=1
 save v(comp)
 let vhalf = vdd_value / 2
 
-* binary search for the input where the decision flips, 14 steps over +-50 mV
+* binary search for the input where the decision flips, 14 steps over +-50 mV;
+* each step ends 12 ns after the clock edge, while the clock is still high: a
+* decision 2 uV from the offset takes 3.2 ns at tt
 let low = -50m
 let high = 50m
 let step = 0
@@ -48,7 +52,7 @@ repeat 14
   let middle = (low + high) / 2
   alterparam vdiff = $&middle
   reset
-  tran 20p 40n uic
+  tran 20p 27n uic
   if length(time) > 10
     let simulated = simulated + 1
   end
