@@ -43,7 +43,10 @@ let vhalf = vdd_value / 2
 
 * binary search for the input where the decision flips, 14 steps over +-50 mV;
 * each step ends 12 ns after the clock edge, while the clock is still high: a
-* decision 2 uV from the offset takes 3.2 ns at tt
+* decision 2 uV from the offset takes 3.2 ns at tt. The output step, 100 ps, is
+* also ngspice's largest internal step; at 20 ps that cap set 2000 points a step.
+* The tolerances are the configuration's; against 20 ps, 32 of the 40 offsets at
+* tt are equal and 8 are one search step (6.1 uV) lower
 let low = -50m
 let high = 50m
 let step = 0
@@ -52,7 +55,7 @@ repeat 14
   let middle = (low + high) / 2
   alterparam vdiff = $&middle
   reset
-  tran 20p 27n uic
+  tran 100p 27n uic
   if length(time) > 10
     let simulated = simulated + 1
   end
