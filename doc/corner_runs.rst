@@ -242,3 +242,82 @@ the spec check; the sndr fault reruns the 20 model runs one after another (10.4 
 de7b6f5, 12.7 at 85fb769, 9.8 at 4050fd5). The figures of the runs at de7b6f5 and 85fb769 are equal row for row; at 4050fd5, with tran's relative tolerance at 3e-4 and the model's offset search at 9 steps, tran's codes, step recovery, bridge levels and model agreement are the same at every corner, its power 67.77 against 67.84 uW, and the model's figures moved by at most 0.06 dB (sndr) and 0.02 LSB (dnl). The flow bench took
 about 2 minutes. The machine's speed varied between runs: tran's unchanged deck took 21 minutes at
 tt in the run at fd2ad47 and 33 minutes alone at 10:00 the same day.
+
+CPU time of the benches at tt
+-----------------------------
+
+CI's budget is counted in CPU-minutes (user and system time of everything it runs), which
+``.ci/run`` now prints beside its wall minutes. Each bench below was run alone as ``signoff sim
+signoff/reecap.toml BENCH --corner tt -j 1 --out FOLDER`` at commit a2346ce (before) and with
+comp_offset's deck of commit c5d39a8 (after), one ngspice at a time, with at most one other run of
+this series and other workers' runs beside it; the CPU time is the children's user plus system time
+of the shell that started signoff, read from /proc, which includes ngspice under signoff and under
+the command benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - CPU before
+     - CPU after
+     - Figures
+   * - comp_offset, 40 samples
+     - 15.9 min (951 s)
+     - 5.6 min (339 s)
+     - sigma 1.2992 mV before and after; 33 of the 40 offsets equal, 7 one search step (6.1 uV) lower
+   * - tran (with the model's block simulations)
+     - 15.4 min (927 s)
+     - unchanged
+     - 33 818 time points; codes 51, 971, 182, 840, 314, 708, 445, 577; power 67.772 uW
+   * - wake
+     - 11.3 min (680 s)
+     - unchanged
+     - 24 464 time points; t_wake 771.8 ns, vcm_err 0.546 %
+   * - stress
+     - 5.1 min (309 s)
+     - unchanged
+     - headroom -50.39 mV (pending row)
+   * - model, 5 samples
+     - 2.2 min (131 s)
+     - unchanged
+     - about 23 s of block simulations and 2.8 s of model runs a sample
+   * - comp and bias_vcm
+     - 0.8 min (46 s)
+     - unchanged
+     - comp_tdec 2.7005 ns
+   * - flow (``make -s flow``, two cores)
+     - 1.7 min (101 s)
+     - unchanged
+     - setup 3.6854 ns, hold 0.2453 ns, no violation
+
+comp_offset spent its time on the 20 ps output step, which ngspice also takes as its largest
+internal step: 2000 points a search step, 14 steps a sample. Its clock edge moved from 20 to 15 ns
+after power-up and each step now ends 12 ns after the edge (a decision 2 uV from the offset takes
+3.2 ns at tt); with the 20 ps step that alone gave 731 s, sigma 1.2995 mV and 36 of 40 offsets
+equal, the rest one search step either way. An edge at 10 ns moved offsets by up to 24 uV, since the
+power-up has not settled; one at 30 ns gave the 20 ns offsets exactly (5 samples). The 100 ps output
+step then cut a search step to about 370 points. Five samples at ss_cold and five at ff_hot (the
+corners of ``make offset-corners``) gave 4 and 2 offsets equal to the old deck's and the others one
+search step apart, in 41 s against 116 s and 133 s.
+
+Measured and not taken, on tran's deck cut to 30 cycles at tt (137 s, 26 408 iterations): KLU
+(``.options klu``) was still running after 220 s and was stopped; ``itl4=40`` gave the same
+iterations, so the rejected time points (1338 of 6598) are rejected on truncation error, not on
+Newton failures; a largest step of 2 ns in place of 1 ns cut iterations by 4 %. ngspice spent 116 of
+its 135 s of analysis loading the devices and 12 s factoring and solving, so the linear solver
+cannot save much. In the full tran run 70 % of the simulated time is stepped at the 1 ns cap, but
+those 6050 points are 18 % of the 33 818; the rest crowd the few nanoseconds after each clock edge
+(183 points a cycle, 58 of them in the nanosecond after the rising edge). The model's block decks at
+a 100 ps output step took 13 s a sample in place of 23 s but moved kick_array by 2 % and t_int by
+0.4 %, and sndr by up to 0.02 dB, so they keep their 20 ps and 50 ps steps. The benches save only
+the vectors that their post-processing reads, except wake's i(vref) and v(vdd).
+
+Estimate for CI at four corners from these runs, with the other corners of tran, wake and stress
+taken on average 1.6 % above tt, as tran's in the last clean-clone run: tran 63, wake 46, stress 21,
+model 9, comp_offset 16 before and 6 after, comp and bias_vcm 3, the planted faults about 12 (the
+sndr fault's 20 model runs 9 of them), flow 2, tests and builds about 2, and the comparator core's
+configuration (extraction, its checks and its fault) not measured here: about 175 CPU-minutes before
+and 165 after at these runs' speed, against the 194 of the last clean-clone run with other runs
+beside it. tran, wake and stress (about 130 CPU-minutes) are device evaluation at the
+configuration's tolerances, so CI under 150 CPU-minutes needs fewer time points in those benches,
+which their timing or the circuits set, not their options.

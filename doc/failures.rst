@@ -356,3 +356,14 @@ but ``make datasheet`` stopped on ``model_hist.csv``: the model bench writes the
 end codes 0 and 1023 as empty cells, since a code density has no width for them, and the
 generator read every cell as a number. The generator now reads empty DNL and INL cells as no
 value, still fails on an empty hits cell, and its test runs write the end codes as the bench does.
+
+CI over its CPU budget
+----------------------
+The last clean-clone CI run took 194 CPU-minutes against the 150 aimed at (design review R20).
+Timed alone at tt, comp_offset's 40 samples took 15.9 CPU-minutes, as much as a corner of tran:
+its 20 ps output step was also ngspice's largest internal step, 2000 points for each of a sample's
+14 search steps, most of them in the 20 ns of power-up before the clock edge. The edge now comes at
+15 ns, each step ends 12 ns after it, and the step is 100 ps: 5.6 CPU-minutes, sigma 1.2992 mV as
+before. tran, wake and stress stay at about 130 CPU-minutes for four corners: their time is device
+evaluation at the configuration's tolerances, and KLU, a higher iteration limit and a larger
+largest step did not help (Runs outside CI, section "CPU time of the benches at tt"). Still open.

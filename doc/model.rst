@@ -193,7 +193,8 @@ input is not in the equations.
 
 The shortened offset search of the model bench (then 12 steps over +-25 mV, now 9, decision at 10 ns) and the
 comp_offset bench's own (14 steps over +-50 mV, decision at 20 ns) gave 1.5686 and 1.5717 mV on
-the same sample header (tt sample 4).
+the same sample header (tt sample 4); comp_offset's decision at 15 ns with a 100 ps step gives
+the same 1.5717 mV.
 
 Planted fault
 -------------

@@ -89,7 +89,9 @@ make test          # installs the Python packages into .venv, then runs the pyte
 `.ci/run` checks for the system tools, calls `make test` and `make gds`, then runs
 `signoff run` on both configurations, `signoff/reecap.toml` (kind models, the whole converter) and
 `signoff/comp_core.toml` (kind analog, the drawn comparator core), and prints the pending list.
-Only a last line of `SIGNOFF PASS` from each is signed off. What is not met yet is listed in
+At its end it prints its wall minutes and its CPU-minutes, the user and system time of the script
+and of everything it started, ngspice under signoff included. Only a last line of `SIGNOFF PASS`
+from each configuration is signed off. What is not met yet is listed in
 `signoff/pending`. Two clean-clone runs took 25 and 32 minutes on 8 cores, most of it the four corners of
 tran (20 to 22 and 26 to 28 minutes each, run side by side).
 
