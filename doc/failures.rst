@@ -431,3 +431,14 @@ own, not kept): slower edges shrink the kicks but never end them.
    -21.8 mV (X kicked 22 mV under VSS while weakly held), ss_hot -43.8 mV, ff_hot -17.0 mV; gap 4.8,
    8.9, 4.5 ns; dip 7.3, 4.4, 12.4 mV, since the weak PMOS edges are 2.5 times faster at ff_hot
    than at tt; gate_overdrive 48.5, 30.9 and 7.9 mV.
+
+CI over its CPU budget
+----------------------
+The last clean-clone CI run took 194 CPU-minutes against the 150 aimed at (design review R20).
+Timed alone at tt, comp_offset's 40 samples took 15.9 CPU-minutes, as much as a corner of tran:
+its 20 ps output step was also ngspice's largest internal step, 2000 points for each of a sample's
+14 search steps, most of them in the 20 ns of power-up before the clock edge. The edge now comes at
+15 ns, each step ends 12 ns after it, and the step is 100 ps: 5.6 CPU-minutes, sigma 1.2992 mV as
+before. tran, wake and stress stay at about 130 CPU-minutes for four corners: their time is device
+evaluation at the configuration's tolerances, and KLU, a higher iteration limit and a larger
+largest step did not help (Runs outside CI, section "CPU time of the benches at tt"). Still open.
