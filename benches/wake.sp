@@ -28,9 +28,12 @@ rinn inn_source vinn 100
 
 * clock; power-down entered in the bit trials of the first conversion, held
 * 30 cycles, released just after a rising clock edge
-vclk clk_source 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
+* 50 ps edges, so that the controller's outputs change after an edge has ended: they follow
+* the first time point past a bridge's threshold by 20 ps, which put them within femtoseconds
+* of the end of a 100 ps edge, where ngspice fell to femtosecond steps (doc/failures.rst)
+vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 rclk clk_source clk 100
-vpd pd_source 0 pwl(0 {vdd} {trel1} {vdd} {trel1+100p} 0 {tpd} 0 {tpd+100p} {vdd} {trel2} {vdd} {trel2+100p} 0)
+vpd pd_source 0 pwl(0 {vdd} {trel1} {vdd} {trel1+50p} 0 {tpd} 0 {tpd+50p} {vdd} {trel2} {vdd} {trel2+50p} 0)
 rpd pd_source pd 100
 
 xadc vinp vinn vref vdd 0 ibias clk pd

@@ -12,7 +12,10 @@ xtop_nor_n1 top_b TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xtop_nor_n2 top_b pd_late VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xtop_nor_p1 top_m TRK VDD VDD sg13_lv_pmos w=2u l=0.13u
 xtop_nor_p2 top_b pd_late top_m VDD sg13_lv_pmos w=2u l=0.13u
-xtop_buf_n TOPSW top_b VSS VSS sg13_lv_nmos w=1u l=0.13u
+* the sampling edge falls over about 0.5 ns: the top-plate switches' charge,
+* passed through the arrays and the input switches still on, moved the input
+* source 6.5 mV through its 100 ohm at ff_hot with 1u
+xtop_buf_n TOPSW top_b VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xtop_buf_p TOPSW top_b VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * bottom-plate phase: track and not power-down

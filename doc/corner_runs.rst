@@ -55,9 +55,10 @@ Results
 ~~~~~~~
 
 Figures from the schematic, with the comparator core extracted from its layout, from ``make
-crossings JOBS=5`` at commit f026c0c. The rows are those of the project's configuration; the
-stress bench's figures without a row are given as well. ``make crossings`` ends with an error,
-because stress_headroom misses at every crossing.
+crossings JOBS=4`` on the circuits of commit 0fbc22c (the comparator, bias cell and VCM rows are
+unchanged from the run at f026c0c, whose circuits they share). The rows are those of the project's
+configuration; the stress bench's figures without a row are given as well. ``make crossings`` ends
+with an error, because stress_headroom misses at every crossing and input_dip at two.
 
 .. list-table::
    :header-rows: 1
@@ -103,30 +104,45 @@ because stress_headroom misses at every crossing.
      - 3.93
      - 0.23
    * - stress.headroom_mv (stress_headroom, at least 0)
-     - -62.7
-     - -44.8
-     - -43.4
-     - -55.5
+     - -34.5
+     - -44.7
+     - -44.1
+     - -20.4
    * - device that sets the headroom
-     - xbp.xen_nor_p3, gate to source
-     - xcn.xin8, source to bulk
-     - xcn.xin8, source to bulk
-     - xbp.xen_nor_p3, gate to source
-   * - stress.gate_overdrive_v (GATE over VIN + 0.85 VDD)
-     - 0.065
-     - 0.012
-     - 0.028
-     - 0.054
+     - xbn.xiso_p, drain to bulk (vin_f 35 mV under VSS)
+     - xcn.xin8, source to bulk (arm 8 at 1.123 V)
+     - xcn.xin8, source to bulk (arm 8 at 1.123 V)
+     - xbp.xx_up, drain to source (X 20 mV under VSS)
+   * - stress.switch_gap_ns (switch_gap, at least 0.2)
+     - 4.22
+     - 5.09
+     - 7.47
+     - 3.16
+   * - stress.input_dip_mv (input_dip, at most 5)
+     - 6.85
+     - 3.74
+     - 2.69
+     - 9.13
+   * - stress.gate_overdrive_v (gate_overdrive, at least 0)
+     - 0.084
+     - 0.023
+     - 0.046
+     - 0.066
    * - stress.lead_ns (input gate falling after the top plates open)
-     - 0.57
-     - 0.69
-     - 1.01
-     - 0.42
+     - 4.09
+     - 4.05
+     - 6.23
+     - 2.92
    * - stress.top_settle_mv
-     - 0.03
+     - 0.02
+     - 0.02
+     - 0.49
      - 0.01
-     - 0.47
-     - 0.01
+   * - stress.top_low_v (lowest top plate in any bit step)
+     - -0.405
+     - -0.234
+     - -0.274
+     - -0.349
 
 The row comp_tdec_cold_high sets VDD to 1.32 V, so the crossings run it at 1.32 V at each of
 their corners as well (2.92, 2.19, 2.62 and 2.56 ns).
@@ -143,12 +159,14 @@ needs no operating point, and that case is kept as the own row comp_tdec_cold_hi
 VDD at 1.32 V), which CI runs.
 
 stress_headroom misses at every crossing, as it does at the four corners of CI, for the causes given
-in the design failure notes: at the cold crossings an inner node of the bootstrap's enable NOR is
-lifted over VDD, and at the hot ones the bottom plate of arm 8 on the N side rises over VDD above
-its well on VSS.
-
-The input gate falls 0.42 ns after the top plates open at ff_cold_wcs, under the 0.5 ns that the
-plan asks of phase_gen at ff_hot. It is not a row, and the top plates still open first.
+in the design failure notes: at the low-supply crossings the bottom plate of arm 8 on the N side
+rises over VDD above its well on VSS while it floats between its switches, and at the high-supply
+ones nodes of the bootstrap are kicked 20 to 35 mV under VSS (vin_f, the node between the
+transmission gate and xfollow, held only through 0.5 um while off; X). input_dip misses at the two
+fast-edge crossings (6.9 and 9.1 mV), where GATE falls fastest; gate_overdrive holds at every
+crossing, 23 mV at ff_hot_low against 12 mV before the bootstrap's changes. At commit f026c0c
+stress_headroom was -62.7, -44.8, -43.4 and -55.5 mV, and the switch gap and input dip were not
+measured (the gates overlapped by 1 to 2.6 ns, with dips of 70 to 110 mV).
 
 Every row of the bias cell and VCM holds at the crossings. At the corners of CI, vcm_release first
 missed at ss_cold (1.11 %) and ss_hot (1.07 %), where the divider's header drop put the settled VCM

@@ -205,10 +205,13 @@ were found while building and running the design, not by the review.
        input switches open 1.2 to 2.6 ns after the sampling edge while the ground switches close,
        and the input is pulled 70 to 110 mV down through its 100 ohm source.
      - moderate
-     - None yet. The top plates are open by then, so the sample holds; a longer shared hold in
-       phase_gen, or a discharge path for the gate that does not rely on the well, would mend it.
-     - stress (lead_ns, and the input's dip in the raw file)
-     - open: not mended; recorded in the failure notes
+     - The shared hold in phase_gen waits about 3 ns more (an rc), so every reference and ground
+       switch closes after the input switches open; xfollow's source sits behind a transmission gate
+       that opens when en falls, before xbottom_low pulls the well down, since that pull-down drew
+       the input through xfollow; GATE and the well fall over 1 to 3 ns, so that the switches'
+       channel charge moves the input little.
+     - stress (own rows switch_gap and input_dip; gate_overdrive, since GATE's devices changed)
+     - STATE_B1
    * - B2
      - Found in the stress bench: at each track start the cleared register puts the N arms on VREF
        for about 0.5 ns before TRKD opens them; they then float near VREF, 80 mV under VDD at ss.
@@ -230,11 +233,15 @@ were found while building and running the design, not by the review.
        stage (sync[0]), while pd_a uses the second; a PD release close to a clock edge can carry a
        metastable first stage into the state register and WAKE.
      - moderate
-     - None yet: leave SLEEP on sync[1] (one more cycle of wake time, about 817 ns against 1000),
-       with the RTL bench's first-DRDY edge and tran's input schedule moved by one cycle.
-     - flow (its SDC times PD as a signal of the clock's domain: recovery and removal met); no
-       bench releases PD at a clock edge
-     - open: not mended
+     - The two PD flip-flops are a reset synchroniser: PD clears them at once, and the second one's
+       output resets every other register of sar_ctrl and alone releases them. SLEEP is left at the
+       third rising edge after the release, and the first DRDY comes at the 18th (one cycle more);
+       tran's input schedule moved one cycle.
+     - rtl (row rtl_bench): PD released at ten times from half a cycle before to 2 ns after a rising
+       edge, and at the edge's own time, taken at that edge and at the next, every pin checked at
+       each edge up to the first DRDY (the controller before the fix fails 2797 checks); wake (row
+       wake_time); flow (recovery and removal timed from the synchroniser)
+     - STATE_B4
    * - B5
      - Found while fitting the model to tran's codes: the integrating comparator kicks the two
        floating top plates, and a plate whose arms sit on VREF (200 ohm, no decoupling) follows

@@ -431,6 +431,32 @@ own, not kept): slower edges shrink the kicks but never end them.
    -21.8 mV (X kicked 22 mV under VSS while weakly held), ss_hot -43.8 mV, ff_hot -17.0 mV; gap 4.8,
    8.9, 4.5 ns; dip 7.3, 4.4, 12.4 mV, since the weak PMOS edges are 2.5 times faster at ff_hot
    than at tt; gate_overdrive 48.5, 30.9 and 7.9 mV.
+7. X's and enb's rises set by rppd into caps (17 kohm into 5x5 um, 31 kohm into 8x8 um) instead of
+   weak PMOS, for edges that vary less over the corners. tt -36.3 mV: the PMOS drains behind the
+   resistors float while off and were kicked 36 mV under VSS by their own gates; ss_cold
+   -47.1 mV and ss_hot -43.9 mV (arm 8), ff_hot -17.0 mV; gap 4.3, 5.3, 9.0, 4.4 ns; dip 6.5,
+   4.0, 3.8, 11.0 mV, as X's 5x5 um cap still rose within 0.5 ns at ff_hot through the 1 um PMOS.
+8. Attempt 6 without X's strong second pull-up, which fought xx_start at each track start, and with
+   a 5x5 um cap from X to the well in its place, xx_start 1 um. tt -23.2 mV (X still kicked 21 to
+   23 mV under VSS at turn-off), ss_cold -45.6 mV and ss_hot -43.9 mV (arm 8, 1.126 V),
+   ff_hot -21.1 mV; gap 4.6, 6.2, 8.7, 4.2 ns (every corner over 0.2 ns); dip 5.14, 3.09, 2.53,
+   6.47 mV; gate_overdrive 47.9, 17.8, 31.0 and 6.8 mV. GATE stood 10 mV lower above the well at
+   ff_hot than at a2346ce (1.133 against 1.143 V at VIN = VREF), which the eight attempts did not
+   trace to one device; the boost capacitor went from 18x18 to 19x19 um for it. The circuits as
+   they stand are attempt 8 with that capacitor; their figures at the corners of CI are those of
+   the clean-clone CI run, and at the crossings those in Runs outside CI.
+
+Where it stands. stress_headroom improves from -50 to -55 mV to -21 to -46 mV, and stays pending.
+At ss_cold and ss_hot it is set by arm 8 of the N side, which floats between its reference and
+ground switches while arm 9 rises (R18): holding it on VREF until arm 9 has risen lifted it further
+(attempt 1), since a reference switch of about 1.3 kohm holds its 0.5 pF only within R C dV/dt, and
+closing its ground switch earlier undoes the late ground close that keeps the top plates over VSS
+(R13). Ordering the arms' edges so that a falling arm's plate stays within 80 mV of its rails at
+ss (VDD 1.08 V against VREF 1.0 V) needs the rising arms' reference switches to turn on over about
+5 ns, which was not tried. At tt and ff_hot the bootstrap's logic nodes are still kicked 13 to 23 mV
+past a rail: each new device added to hold or slow one node became a node kicked in its turn.
+input_dip is at 5.1 to 6.5 mV at tt and ff_hot and stays pending; switch_gap and gate_overdrive
+hold at the four corners of CI.
 
 CI over its CPU budget
 ----------------------
