@@ -9,7 +9,7 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/layout/comp_core.gds
 SIGNOFF_OUT ?= build/signoff
 
-.PHONY: all tran comp wake stress bias_vcm offset-corners crossings top-leak test ci gds layout datasheet flow model
+.PHONY: all tran comp wake stress bias_vcm offset-corners crossings sine top-leak test ci gds layout datasheet flow model
 
 all: cosim
 
@@ -42,6 +42,13 @@ bias_vcm: gds
 CROSSINGS ?= ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
 crossings: benches/stress_sequence.sp gds
 	$(SIGNOFF) sim sweeps/crossings.toml comp bias_vcm stress --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+# the whole converter on a near-nyquist sine at the deck's reltol and at 1e-4, side by side, and
+# their codes compared, outside CI (each about 20 to 40 CPU-minutes at tt)
+sine: cosim gds $(VENV)/bin/pytest
+	$(SIGNOFF) sim sweeps/crossings.toml sine sine_tight --corner $(CORNER) -j $(JOBS) --out build/sine
+	$(VENV)/bin/python -m reecap.sine compare build/sine/spec/sine/$(CORNER)/sine.csv \
+	    build/sine/spec/sine_tight/$(CORNER)/sine.csv
 
 # current into a top plate against its voltage, a table in the run's log, outside CI
 top-leak: gds

@@ -101,6 +101,7 @@ tran (20 to 22 and 26 to 28 minutes each, run side by side).
 | `make layout` | draws, extracts, runs comp on the extracted core at tt, measures LU.b and the wide-line spacing, redraws `doc/comp_core_layout.png` |
 | `make offset-corners` | the 40 offset samples at ss_cold and ff_hot, outside CI |
 | `make crossings` | comp, bias_vcm and stress at the crossings of the supply and temperature ranges, outside CI |
+| `make sine` | the whole converter on a near-Nyquist sine at `CORNER`, at the deck's tolerance and at the configuration's, and their codes compared, outside CI |
 | `make rtl-bench` | the controller's self-checking bench in Icarus |
 | `make top-leak` | the current into a top plate against its voltage at `CORNER`, outside CI |
 
