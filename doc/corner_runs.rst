@@ -191,6 +191,90 @@ the extracted comp_core and printed its offset.
 Both sigmas are under the 3.5 mV that the plan allots, so neither is a design finding. The tt line
 is ``signoff sim signoff/reecap.toml comp_offset --corner tt -j 2`` at the same commit.
 
+Whole converter on a near-Nyquist sine
+--------------------------------------
+
+tran converts eight DC levels. The sine bench converts a moving input, a coherent sine of 11
+periods in 24 conversions (about 917 kHz at 2 MS/s) at -0.5 dBFS, through tran's deck writer and
+with tran's options (reltol 3e-4, xtrtol 7). Its twin sine_tight runs the same deck with reltol set
+to the configuration's 1e-4. Either fails when ngspice stops early or converts fewer than 24 codes.
+``make sine`` runs both at ``CORNER`` and compares their codes:
+
+.. code-block:: sh
+
+   signoff sim sweeps/crossings.toml sine sine_tight --corner tt -j 2 --out build/sine
+   python -m reecap.sine compare build/sine/spec/sine/tt/sine.csv \
+       build/sine/spec/sine_tight/tt/sine.csv
+
+The runs below were made one bench at a time (``signoff sim sweeps/crossings.toml sine --corner
+tt -j 1``, and likewise for sine_tight and for ss_cold), with other work on the machine beside them.
+The 50 ps rows are the bench at commit 071f71e. The 100 ps rows are the deck as first written, with
+100 ps clock and PD edges, on the same circuits. ``make sine`` itself was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edges
+     - reltol
+     - Corner
+     - ngspice CPU time
+     - Time points
+     - Shortest step after 1 ns
+     - Codes
+   * - 100 ps
+     - 3e-4
+     - tt
+     - 22.3 min
+     - 49851
+     - 0.78 fs
+     - the record below
+   * - 100 ps
+     - 1e-4
+     - tt
+     - 34.7 min
+     - 73088
+     - 2.1 fs
+     - the same
+   * - 50 ps
+     - 3e-4
+     - tt
+     - 25.1 min
+     - 51100
+     - 0.15 ps
+     - the same
+   * - 50 ps
+     - 1e-4
+     - tt
+     - 35.1 min
+     - 73446
+     - 16 fs
+     - the same
+   * - 50 ps
+     - 3e-4
+     - ss_cold
+     - 26.6 min
+     - 50471
+     - 0.29 ps
+     - 22 of 24 differ, by 1 to 4 LSB
+
+Every run went to its end and converted 24 codes. The record at tt is 755, 167, 931, 44, 994, 46,
+928, 172, 750, 389, 508, 639, 267, 855, 91, 978, 28, 977, 95, 850, 272, 633, 514 and 383, with a
+rough sndr_short_db of 62.1 dB (62.0 dB at ss_cold). Taken from the runs' raw files outside the
+bench, each record lies within 1 LSB of the SAR code of the source's sine at a fixed time from
+trk's fall, that time fitted over the record: 0.9 to 1.7 ns before the fall at tt, and 2.3 to
+3.1 ns before it at ss_cold, where the input lags further behind the source. That lag gives the
+ss_cold record its differences from tt's, which alternate in sign as a near-Nyquist sine does.
+
+The deck's own tolerance gives the same codes as 1e-4 at tt with either edge, for 29 % less CPU
+time with 50 ps edges (25.1 against 35.1 minutes) and 36 % less with 100 ps edges. The 50 ps edges
+cost 2.8 CPU-minutes at 3e-4. With 100 ps edges, every step under 0.1 ps after the first nanosecond
+came at the end of a rising clock edge (4 episodes at 3e-4, 11 at 1e-4), and d_cosim warned "XSPICE
+time is behind vtime" 20 and 12 times. With 50 ps edges neither happens: no step falls under 0.1 ps
+at 3e-4, and at 1e-4 two episodes (16 and 28 fs) came 56 and 59 ps into a rising edge, where the
+controller's outputs change, after the edge's end. The design failure notes give the cause. Running
+tran at 1e-4 in place of its 3e-4 would cost 9 to 11 CPU-minutes a corner, about 40 over CI's four
+corners, from the bench times below (18.3 to 19.3 minutes a corner at 3e-4, 27.5 to 29.5 at 1e-4).
+
 Bench times
 -----------
 

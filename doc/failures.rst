@@ -356,3 +356,43 @@ but ``make datasheet`` stopped on ``model_hist.csv``: the model bench writes the
 end codes 0 and 1023 as empty cells, since a code density has no width for them, and the
 generator read every cell as a number. The generator now reads empty DNL and INL cells as no
 value, still fails on an empty hits cell, and its test runs write the end codes as the bench does.
+
+Sine deck stopped with a quiet isolbox diode named
+--------------------------------------------------
+A whole-converter deck on a near-Nyquist sine, with tran's options (reltol 3e-4 over the
+configuration's 1e-4, xtrtol 7), stopped at tt after 8.48 µs with "timestep too small" and named the
+p-well to deep n-well diode (xdpwdnw) of the P bootstrap's isolbox, which stood reverse-biased by
+VDD on a quiet well. At 1e-4 the same deck ran past that point. That deck was not kept, nor the
+stop's exact time, and the sine bench as first written (24 conversions of 11 periods, 100 ps clock
+edges) ran to its end at tt on the same circuits at both tolerances, with the same 24 codes, so the
+stop was not reproduced.
+
+The time points of those two runs show where the step collapses. After the first nanosecond, every
+step under 0.1 ps lay 99 to 102 ps after the start of a rising clock edge, at the end of the 100 ps
+edge: four such episodes at 3e-4, the shortest step 0.78 fs at 11.0001 µs, and eleven at 1e-4, the
+shortest 2.1 fs. The controller's bridged outputs change 20 ps (10 ps of adc_bridge delay and 10 ps
+of d_cosim delay) after the first accepted time point past the bridge's threshold, not after the
+interpolated crossing, and with 100 ps edges that time point lay 74 to 100 ps into the edge. The
+outputs' breakpoints therefore land on either side of the edge's end, and at 11.0001 µs one landed
+9.7 fs before it. Nothing moved in the bootstrap then: its well stood at 3 µV and no node of it
+moved by more than 0.3 µV over the episode.
+
+A step that falls further ends the run, and ngspice then names the last device whose convergence
+test failed, which need not be one that moved. Its diode test allows abstol (1 pA) plus reltol of
+the current, and over a femtosecond step the isolbox's p-well junction of about 0.1 pF is a
+conductance near 100 S, so a quiet well passes only if its voltage repeats to about 1e-14 V between
+iterations. This reading of the test was not shown in a short deck: a bootstrap alone on the same
+sine (phase_gen, one bootstrap, one cdac_half and its drivers) ran to its end at both tolerances, and
+a quiet isolbox beside a source with attosecond edges did not stall. Neither the isolbox's model nor
+a node without a DC path is the cause: the well carries the boost capacitor's bottom plate and is
+held by xbottom_low or xfollow, and the diode's internal nodes that have no capacitance sit behind
+its series resistance. The tolerance moves the time points, and with them how close the breakpoints
+come, but 1e-4 gave more collapses than 3e-4, not fewer.
+
+The sine bench's clock and PD edges are now 50 ps. A threshold is then crossed 35 ps into an edge,
+and the controller's outputs change at least 55 ps after the edge starts, after its end. At tt and
+3e-4 the shortest step after the first nanosecond is 0.15 ps (0.29 ps at ss_cold), the d_cosim
+warning "XSPICE time is behind vtime" no longer appears (20 times with 100 ps edges), and the 24
+codes at tt are those of the 100 ps deck at both tolerances. At 1e-4 two steps still fell to 16 and
+28 fs, 56 and 59 ps into an edge where the outputs change, so the margin is wider but not without
+limit. tran and wake keep their 100 ps edges, and with them the same hazard.
