@@ -55,6 +55,10 @@ cdrdy drdy 0 5f
 .save v(pd_source) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 + v(dout6) v(dout7) v(dout8) v(dout9) i(vdd) i(vref) v(vdd) v(xadc.trk) v(xadc.xcore.vcm)
 
+* 3e-4 in place of the configuration's 1e-4, as in tran: 8.2 against 13 minutes at tt, with the
+* same wake time and codes, VCM's error 0.5104 against 0.5112 % and the power-down current
+* 0.02431 against 0.02447 uA (doc/corner_runs.rst, CPU time of the benches at tt)
+.options reltol=3e-4
 .tran 1n {tstop} uic
 
 .control

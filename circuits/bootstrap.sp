@@ -68,7 +68,7 @@ xenb_off_n2 en_rc pd_in VSS VSS sg13_lv_nmos w=1u l=0.13u
 xenb_inv_n enb en_rc VSS VSS sg13_lv_nmos w=2u l=0.13u
 * enb rises over about 1 ns so that the well falls no faster than GATE can
 * follow it through xconnect; a fast fall left GATE 0.18 V over VDD above BULK
-* about 10 ns: the well, and with it GATE near VIN = VREF, falls slowly
+* about 7 ns (10 to 90 %): the well, and with it GATE near VIN = VREF, falls slowly
 * enough that the input switches' channel charge moves the input source
 * less than 5 mV through its 100 ohm (7.4 mV over 2.5 ns at tt, 7.1 mV at
 * ff_cold_wcs with 0.6u)
@@ -104,13 +104,14 @@ xen_fb_p en_fb en VDD VDD sg13_lv_pmos w=4u l=0.13u
 xen_fb_c en_fb VSS cap_cmim w=8u l=8u
 
 * X high while off; X pulled to the bottom plate on track.
-* X rises over about 6 ns through a weak pull-up into its 5x5 um cap to the
-* well, so that near VIN = 0 GATE falls slowly: a fast fall through 4u dropped
-* it in 50 ps, and the input switches' channel charge pulled the input source
-* 26 mV under VSS. the cap also holds X, which the weak pull-up alone let be
-* kicked 22 mV under VSS (a second, strong pull-up on the delayed TRK held it,
-* but fought xx_start at each track start and cost GATE 9 mV of its boost)
-xx_up X en VDD VDD sg13_lv_pmos w=0.3u l=1u
+* X rises over about 9 ns (10 to 90 %) through a weak pull-up into its 5x5 um
+* cap to the well, so that near VIN = 0 GATE falls over about 1 ns: a fast
+* fall through 4u dropped it in 50 ps, and the input switches' channel charge
+* pulled the input source 26 mV under VSS. the cap holds X against the gates'
+* charge, though X is still kicked about 32 mV under VSS at turn-off at tt (a
+* second, strong pull-up on the delayed TRK held it, but fought xx_start at
+* each track start and cost GATE 9 mV of its boost)
+xx_up X en VDD VDD sg13_lv_pmos w=0.3u l=1.3u
 xx_cap X BULK cap_cmim w=5u l=5u
 * 1u pulls X and its cap to the well in about 0.3 ns at track start
 xx_start X en BULK BULK sg13_lv_nmos w=1u l=0.13u

@@ -55,10 +55,12 @@ Results
 ~~~~~~~
 
 Figures from the schematic, with the comparator core extracted from its layout, from ``make
-crossings JOBS=4`` on the circuits of commit 0fbc22c (the comparator, bias cell and VCM rows are
-unchanged from the run at f026c0c, whose circuits they share). The rows are those of the project's
-configuration; the stress bench's figures without a row are given as well. ``make crossings`` ends
-with an error, because stress_headroom misses at every crossing and input_dip at two.
+crossings`` on the circuits of commit 3bef127 for the comparator, bias cell and VCM rows (their
+circuits are those of f026c0c), and ``signoff sim sweeps/crossings.toml stress --corner
+ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs -j 4`` on the circuits of the commit that adds this
+text for the stress rows. The rows are those of the project's configuration; the stress bench's
+figures without a row are given as well. ``make crossings`` ends with an error, because
+stress_headroom misses at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -104,44 +106,44 @@ with an error, because stress_headroom misses at every crossing and input_dip at
      - 3.93
      - 0.23
    * - stress.headroom_mv (stress_headroom, at least 0)
-     - -34.5
+     - -33.7
      - -44.7
-     - -44.1
-     - -20.4
+     - -44.0
+     - -33.8
    * - device that sets the headroom
-     - xbn.xiso_p, drain to bulk (vin_f 35 mV under VSS)
+     - xbn.xx_up, drain to source (X 34 mV under VSS)
      - xcn.xin8, source to bulk (arm 8 at 1.123 V)
      - xcn.xin8, source to bulk (arm 8 at 1.123 V)
-     - xbp.xx_up, drain to source (X 20 mV under VSS)
+     - xbp.xx_up, drain to source (X 34 mV under VSS)
    * - stress.switch_gap_ns (switch_gap, at least 0.2)
-     - 4.22
-     - 5.09
-     - 7.47
-     - 3.16
+     - 2.62
+     - 2.59
+     - 4.24
+     - 1.77
    * - stress.input_dip_mv (input_dip, at most 5)
-     - 6.85
      - 3.74
-     - 2.69
-     - 9.13
+     - 2.31
+     - 1.47
+     - 4.67
    * - stress.gate_overdrive_v (gate_overdrive, at least 0)
-     - 0.084
+     - 0.083
      - 0.023
      - 0.046
-     - 0.066
+     - 0.067
    * - stress.lead_ns (input gate falling after the top plates open)
-     - 4.09
-     - 4.05
-     - 6.23
-     - 2.92
+     - 5.88
+     - 5.47
+     - 8.93
+     - 4.12
    * - stress.top_settle_mv
-     - 0.02
-     - 0.02
-     - 0.49
-     - 0.01
+     - 0.84
+     - 2.86
+     - 2.38
+     - 0.04
    * - stress.top_low_v (lowest top plate in any bit step)
      - -0.405
      - -0.234
-     - -0.274
+     - -0.273
      - -0.349
 
 The row comp_tdec_cold_high sets VDD to 1.32 V, so the crossings run it at 1.32 V at each of
@@ -161,10 +163,11 @@ VDD at 1.32 V), which CI runs.
 stress_headroom misses at every crossing, as it does at the four corners of CI, for the causes given
 in the design failure notes: at the low-supply crossings the bottom plate of arm 8 on the N side
 rises over VDD above its well on VSS while it floats between its switches, and at the high-supply
-ones nodes of the bootstrap are kicked 20 to 35 mV under VSS (vin_f, the node between the
-transmission gate and xfollow, held only through 0.5 um while off; X). input_dip misses at the two
-fast-edge crossings (6.9 and 9.1 mV), where GATE falls fastest; gate_overdrive holds at every
-crossing, 23 mV at ff_hot_low against 12 mV before the bootstrap's changes. At commit f026c0c
+ones X, the gate of the bootstrap's discharge devices, is kicked 34 mV under VSS at turn-off while
+its weak pull-up lets it rise. switch_gap, input_dip and gate_overdrive hold at every crossing;
+gate_overdrive is 23 mV at ff_hot_low against 12 mV before the bootstrap's changes. The top plate's
+distance from VCM 0.2 ns before the sampling edge's midpoint (top_settle) reads up to 2.9 mV, as
+the sampling edge now falls over about 0.5 ns and has begun to open the top-plate switches there. At commit f026c0c
 stress_headroom was -62.7, -44.8, -43.4 and -55.5 mV, and the switch gap and input dip were not
 measured (the gates overlapped by 1 to 2.6 ns, with dips of 70 to 110 mV).
 
@@ -423,3 +426,12 @@ and 165 after at these runs' speed, against the 194 of the last clean-clone run 
 beside it. tran, wake and stress (about 130 CPU-minutes) are device evaluation at the
 configuration's tolerances, so CI under 150 CPU-minutes needs fewer time points in those benches,
 which their timing or the circuits set, not their options.
+
+wake at tran's relative tolerance. The wake bench ran at the configuration's 1e-4 while tran runs
+at 3e-4. With the deck's own ``.options reltol=3e-4`` it took 8.2 minutes at tt against 13.0 for
+the same deck at 1e-4, run side by side (``signoff sim signoff/reecap.toml wake --corner tt`` on
+the circuits of commit 01b56cf with the controller of a2346ce, in two copies of the project that
+differ in that line alone): wake time 771.79 ns and the codes (735 first and settled) the same,
+VCM's error 0.5104 against 0.5112 %, the power-down current 0.02431 against 0.02447 uA. The deck
+now sets 3e-4. No tolerance is set looser than tran's, which doc/failures.rst ("Sine deck stopped
+with a quiet isolbox diode named") shows survives a moving input with the same codes as 1e-4.

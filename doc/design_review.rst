@@ -148,7 +148,7 @@ were found while building and running the design, not by the review.
        is the one signed off.
      - stress (own row gate_overdrive, at the four corners of CI; the crossings by make crossings);
        lp_codes (not yet built: the low-power range is the next step)
-     - open: gate_overdrive is a row now (STATE_R17); the low-power frame is not yet built
+     - open: gate_overdrive is a row now, met at the four corners of CI (22.7 mV at ff_hot) and at the four crossings (23.1 mV at ff_hot_low), from signoff sim on the circuits of attempt 11 in the failure notes; the low-power frame is not yet built
    * - R18
      - A break-before-make of 0.3 ns at ss_hot undoes the late ground close that keeps the top
        plates over VSS at each bit step (R13); a faster close dipped ff_hot to -0.33 V and moved the
@@ -159,7 +159,7 @@ were found while building and running the design, not by the review.
        level at every corner, ff_hot among them.
      - stress (the printed table of bit steps, figure top_low_v); tran at ff_hot (adc_codes,
        model_agreement)
-     - STATE_R18
+     - open: the late ground close stays and the arms' edges are not yet ordered: holding a falling arm on VREF until the rising arms have risen lifted arm 8 to 1.40 V at tt (attempt 1 in the failure notes) and was undone; arm 8 floating at ss still sets stress_headroom (-45.6 mV at ss_cold). The stress bench prints each bit step's lowest top-plate level at every corner (top_low_v -0.277 V at ff_hot, -0.339 V at tt); tran with attempt 10's circuits gave tt's eight codes at ff_hot, model_err_lsb 1
    * - R19
      - The low-power budget does not close: with the bias on for 12 of 44 cycles and the divider as
        it is, 24.4 uW against a 25 uW row before any repair adds charge.
@@ -176,7 +176,7 @@ were found while building and running the design, not by the review.
        alone; .ci/run prints its CPU-minutes, and this step cuts CI to 150 CPU-minutes first.
      - the wall and CPU-minutes that .ci/run prints, on 8 cores and on one clean clone pinned to
        2 cores
-     - STATE_R20
+     - open: .ci/run prints its CPU-minutes; comp_offset's 40 samples went from 15.9 to 5.6 CPU-minutes at tt and wake from 13.0 to 8.2 (reltol 3e-4, as tran), see Runs outside CI; the CI figures are in the README
    * - R21
      - Drawing the arrays disarms the fault that moves the model: arm9_half_units.patch edits xarm9
        in cdac_half.sp, which no bench simulates once the arms run from the extracted array.
@@ -211,7 +211,7 @@ were found while building and running the design, not by the review.
        the input through xfollow; GATE and the well fall over 1 to 3 ns, so that the switches'
        channel charge moves the input little.
      - stress (own rows switch_gap and input_dip; gate_overdrive, since GATE's devices changed)
-     - STATE_B1
+     - mended: switch_gap 2.2 to 5.1 ns and input_dip 1.3 to 3.9 mV at the four corners of CI, 1.8 to 4.2 ns and 1.5 to 4.7 mV at the four crossings; gate_overdrive 22.7 mV at ff_hot (signoff sim on the circuits of attempt 11)
    * - B2
      - Found in the stress bench: at each track start the cleared register puts the N arms on VREF
        for about 0.5 ns before TRKD opens them; they then float near VREF, 80 mV under VDD at ss.
@@ -241,7 +241,7 @@ were found while building and running the design, not by the review.
        edge, and at the edge's own time, taken at that edge and at the next, every pin checked at
        each edge up to the first DRDY (the controller before the fix fails 2797 checks); wake (row
        wake_time); flow (recovery and removal timed from the synchroniser)
-     - STATE_B4
+     - mended: rtl_bench 0 with the new releases; wake_time 817.26 ns and wake_vcm 0.544 % at tt, tran's codes unchanged at tt; flow setup 3.73 ns, hold 0.238 ns, no violation (signoff sim at tt on b8c0112)
    * - B5
      - Found while fitting the model to tran's codes: the integrating comparator kicks the two
        floating top plates, and a plate whose arms sit on VREF (200 ohm, no decoupling) follows

@@ -442,11 +442,30 @@ own, not kept): slower edges shrink the kicks but never end them.
    ff_hot -21.1 mV; gap 4.6, 6.2, 8.7, 4.2 ns (every corner over 0.2 ns); dip 5.14, 3.09, 2.53,
    6.47 mV; gate_overdrive 47.9, 17.8, 31.0 and 6.8 mV. GATE stood 10 mV lower above the well at
    ff_hot than at a2346ce (1.133 against 1.143 V at VIN = VREF), which the eight attempts did not
-   trace to one device; the boost capacitor went from 18x18 to 19x19 um for it. The circuits as
-   they stand are attempt 8 with that capacitor; their figures at the corners of CI are those of
-   the clean-clone CI run, and at the crossings those in Runs outside CI.
+   trace to one device; the boost capacitor went from 18x18 to 19x19 um for it.
+9. The 19x19 um boost capacitor, X's pull-up at 0.3/1 um and enb's at 0.3/0.5 um, each about half
+   as strong. tt -27.2 mV, ss_cold -44.8 mV, ff_hot -25.8 mV (X kicked 26 to 27 mV under VSS at
+   turn-off, now more weakly held); gap 3.0, 3.6, 3.0 ns; dip 4.49, 2.49, 6.49 mV; gate_overdrive
+   59.3, 27.2, 22.8 mV. The dip at ff_hot now came at the sampling edge itself: the top-plate
+   switches' charge, passed through the arrays and the input switches, which are still on, into the
+   100 ohm source.
+10. The sampling edge (TOPSW) falls over about 0.5 ns, its buffer's NMOS 0.4 um in place of 1 um.
+    tt -27.3 mV, ff_hot -25.8 mV; gap 3.0 and 3.0 ns; dip 3.20 and 3.87 mV; gate_overdrive 59.3 and
+    22.8 mV. The top plate's distance from VCM 0.2 ns before the sampling edge's midpoint reads 1.4 mV
+    at tt (0.002 mV before), since the slower edge has begun to open the top-plate switches there; it
+    has no row. At the crossings (``make crossings``) the dip was 5.50 mV at ff_cold_wcs, where
+    X rises fastest, and 4.5 mV at most elsewhere.
+11. X's pull-up at 0.3/1.3 um (about 9 ns, 10 to 90 %). tt -32.0 mV, ss_cold -45.6 mV, ss_hot
+    -43.8 mV, ff_hot -30.8 mV; at the crossings -33.7 (ss_cold_high), -44.7 (ff_hot_low), -44.0
+    (ss_hot_bcs), -33.8 mV (ff_cold_wcs). Gap 2.6, 3.6, 5.1, 2.2 ns and 2.6, 2.6, 4.2, 1.8 ns;
+    dip 2.7, 1.8, 1.3, 3.9 mV and 3.7, 2.3, 1.5, 4.7 mV; gate_overdrive 59.6, 26.6, 40.6, 22.7 mV
+    and 83.4, 23.1, 45.6, 66.8 mV (``signoff sim signoff/reecap.toml stress --corner
+    tt,ss_cold,ss_hot,ff_hot`` and ``signoff sim sweeps/crossings.toml stress --corner ...``).
+    The worst device at tt, ff_hot and the high-supply crossings is xx_up, X kicked 31 to 34 mV
+    under VSS at turn-off; at the low-supply ones, arm 8 as before. The circuits as they stand are
+    attempt 11; tran with attempt 10's circuits gave the eight codes of tt at tt and ff_hot.
 
-Where it stands. stress_headroom improves from -50 to -55 mV to -21 to -46 mV, and stays pending.
+Where it stands. stress_headroom improves from -50 to -55 mV to -31 to -46 mV, and stays pending.
 At ss_cold and ss_hot it is set by arm 8 of the N side, which floats between its reference and
 ground switches while arm 9 rises (R18): holding it on VREF until arm 9 has risen lifted it further
 (attempt 1), since a reference switch of about 1.3 kohm holds its 0.5 pF only within R C dV/dt, and
@@ -454,9 +473,9 @@ closing its ground switch earlier undoes the late ground close that keeps the to
 (R13). Ordering the arms' edges so that a falling arm's plate stays within 80 mV of its rails at
 ss (VDD 1.08 V against VREF 1.0 V) needs the rising arms' reference switches to turn on over about
 5 ns, which was not tried. At tt and ff_hot the bootstrap's logic nodes are still kicked 13 to 23 mV
-past a rail: each new device added to hold or slow one node became a node kicked in its turn.
-input_dip is at 5.1 to 6.5 mV at tt and ff_hot and stays pending; switch_gap and gate_overdrive
-hold at the four corners of CI.
+past a rail: each new device added to hold or slow one node became a node kicked in its turn, and
+X, slowed for the input dip, is the worst of them. switch_gap, input_dip and gate_overdrive hold at
+the four corners of CI and the four crossings (attempt 11).
 
 CI over its CPU budget
 ----------------------
