@@ -435,3 +435,126 @@ differ in that line alone): wake time 771.79 ns and the codes (735 first and set
 VCM's error 0.5104 against 0.5112 %, the power-down current 0.02431 against 0.02447 uA. The deck
 now sets 3e-4. No tolerance is set looser than tran's, which doc/failures.rst ("Sine deck stopped
 with a quiet isolbox diode named") shows survives a moving input with the same codes as 1e-4.
+
+Measured and not taken, on the stress bench at tt and ss_cold on the circuits of commit 7c2e69b: an
+output step of 0.2 ns in place of 0.1 ns (it is also ngspice's largest internal step there) took
+3.5 minutes against about 5, with stress_headroom -32.03 against -31.98 mV at tt and -45.37
+against -45.56 mV at ss_cold, but gate_overdrive 28.6 against 26.6 mV at ss_cold: the coarser
+grid reads the rows' extremes less closely, so the bench keeps 0.1 ns.
+
+Lowest top-plate level in each bit step at ff_hot
+-------------------------------------------------
+
+The stress bench prints, at every corner, the lowest level of each top plate in each bit step of
+its three conversions (from a rising clock edge to the next while the comparator is enabled).
+Copied from the ff_hot run of the clean-clone CI at 7c2e69b (``build/signoff/reecap/spec/stress/
+ff_hot/post.log``), in volts. The first conversion is of -1 V, the second and third of +1 V (the
+third cut by power-down after four steps); step 0 is the MSB trial.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Start (ns)
+     - top_p (V)
+     - top_n (V)
+   * - 0
+     - 90.96
+     - 0.3796
+     - -0.2192
+   * - 1
+     - 136.41
+     - 0.4740
+     - -0.1153
+   * - 2
+     - 181.87
+     - 0.5129
+     - 0.1664
+   * - 3
+     - 227.32
+     - 0.4864
+     - 0.2997
+   * - 4
+     - 272.78
+     - 0.4631
+     - 0.3511
+   * - 5
+     - 318.23
+     - 0.4479
+     - 0.3777
+   * - 6
+     - 363.69
+     - 0.4400
+     - 0.4009
+   * - 7
+     - 409.14
+     - 0.4370
+     - 0.4163
+   * - 8
+     - 454.59
+     - 0.4361
+     - 0.4256
+   * - 9
+     - 500.05
+     - 0.4357
+     - 0.4304
+   * - 10
+     - 590.96
+     - -0.2768
+     - 0.3718
+   * - 11
+     - 636.41
+     - -0.0612
+     - 0.6789
+   * - 12
+     - 681.87
+     - 0.1902
+     - 0.5619
+   * - 13
+     - 727.32
+     - 0.3163
+     - 0.5000
+   * - 14
+     - 772.78
+     - 0.3791
+     - 0.4664
+   * - 15
+     - 818.23
+     - 0.4099
+     - 0.4478
+   * - 16
+     - 863.69
+     - 0.4255
+     - 0.4396
+   * - 17
+     - 909.14
+     - 0.4333
+     - 0.4366
+   * - 18
+     - 954.59
+     - 0.4374
+     - 0.4358
+   * - 19
+     - 1000.05
+     - 0.4396
+     - 0.4361
+   * - 20
+     - 1090.96
+     - -0.2757
+     - 0.3733
+   * - 21
+     - 1136.41
+     - -0.0598
+     - 0.6804
+   * - 22
+     - 1181.87
+     - 0.1917
+     - 0.5634
+   * - 23
+     - 1227.32
+     - 0.3177
+     - 0.5015
+
+The lowest, -0.277 V, is the P plate in the MSB trial of a +1 V conversion, where every arm but
+arm 9 falls from VIN to VSS; the plate does not go lower at later steps. The eight codes of tran at
+ff_hot in the same run equal those at tt.

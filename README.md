@@ -26,30 +26,35 @@ comparator's plus input is top_n, so a high decision keeps the bit under trial.
 ## Results
 
 <!-- results: written by make datasheet -->
-Written by `make datasheet` (reecap/datasheet.py) from the sign-off run in /tmp/ci_clone6/build/signoff, verdict OPEN, commit 8197e88, 2026-12-25 14:27 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
+Written by `make datasheet` (reecap/datasheet.py) from the sign-off run of commit 7c2e69b made by .ci/run on a clean clone with an empty HOME (build/signoff/reecap, build/signoff/comp_core); verdicts reecap OPEN, comp_core PASS, finished 2026-12-25 21:57 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
+
+The state is signoff's: "met on the schematic" means that the row's configuration simulated some blocks from their schematic netlists, while the source column says whether the figure comes from the model, the schematic or the extracted comparator core.
 
 | row | kind | limit | worst figure | at | corners | source | state |
 |---|---|---|---|---|---|---|---|
 | comp_tdec | locked | at most 5 ns | 3.9162 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
 | comp_offset | locked | sigma at most 5 mV | 1.2992 mV | tt, sigma of 40 samples | tt | schematic, comp_core extracted | met on the schematic |
 | adc_codes | locked | at most 2 LSB | 0.5 LSB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
-| wake_time | locked | at most 1000 ns | 771.82 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
-| pd_current | locked | at most 5 uA | 2.6338 uA | ff_hot | ff_hot | schematic, comp_core extracted | met on the schematic |
-| power | locked | at most 350 uW | 67.772 uW | tt | tt | schematic, comp_core extracted | met on the schematic |
-| sndr | locked | at least 54 dB | 59.214 dB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic |
+| wake_time | locked | at most 1000 ns | 817.25 ns | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
+| pd_current | locked | at most 5 uA | 2.6557 uA | ff_hot | ff_hot | schematic, comp_core extracted | met on the schematic |
+| power | locked | at most 350 uW | 71.322 uW | tt | tt | schematic, comp_core extracted | met on the schematic |
+| sndr | locked | at least 54 dB | 59.221 dB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic |
 | adc_codes_tt | locked | at most 2 LSB | 0.5 LSB | tt | tt | schematic, comp_core extracted | met on the schematic |
 | model_agreement | locked | at most 1 LSB | 1 LSB | tt | tt, ss_cold, ss_hot, ff_hot | model and schematic, comp_core extracted | met on the schematic |
 | rtl_bench | locked | at most 0 | 0 | tt | tt | RTL | met |
-| flow_setup_slack | locked | at least 0 ns | 3.6854 ns | tt | tt | routed netlist (OpenROAD) | met |
-| flow_hold_slack | locked | at least 0 ns | 0.2453 ns | tt | tt | routed netlist (OpenROAD) | met |
+| flow_setup_slack | locked | at least 0 ns | 3.7308 ns | tt | tt | routed netlist (OpenROAD) | met |
+| flow_hold_slack | locked | at least 0 ns | 0.2382 ns | tt | tt | routed netlist (OpenROAD) | met |
 | flow_violations | locked | at most 0 | 0 | tt | tt | routed netlist (OpenROAD) | met |
-| sndr_stretch | stretch | at least 58 dB | 59.214 dB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
+| sndr_stretch | stretch | at least 58 dB | 59.221 dB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
 | dnl_stretch | stretch | at most 0.5 LSB | 0.2788 LSB | ss_cold sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
 | comp_tdec_cold_high | own | at most 5 ns | 2.924 ns | ss_cold vdd=1.32 | ss_cold vdd=1.32 | schematic, comp_core extracted | met on the schematic |
-| stress_headroom | own | at least 0 mV | -55.27 mV | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic | missed on the schematic, pending |
+| stress_headroom | own | at least 0 mV | -45.56 mV | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic | missed on the schematic, pending |
+| switch_gap | own | at least 0.2 ns | 2.219 ns | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| input_dip | own | at most 5 mV | 3.907 mV | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| gate_overdrive | own | at least 0 V | 0.02266 V | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
 | bridge_levels | own | at most 20 mV | 2.2204e-13 mV | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
 | step_recovery | own | at most 1 LSB | 0 LSB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
-| wake_vcm | own | at most 1 % | 0.54556 % | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
+| wake_vcm | own | at most 1 % | 0.50944 % | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
 | bias_current | own | -15 to 15 % | 10.375 % | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
 | bias_up | own | at most 100 ns | 8.1532 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
 | vcm_ratio | own | -1 to 1 % | 0.13175 % | tt | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
@@ -93,6 +98,8 @@ figures and rows, then the eight DC inputs with their codes, the ideal codes and
 removal, read from the bench's log `build/tran/spec/tran/tt/command.log`. On a fresh clone of commit
 5f401ac, after `make test`, it took 17 minutes at tt (17.3 minutes of CPU time): it runs one process
 at a time, so that is the time on one core of this machine (8 cores, shared with other runs at the time).
+In the clean-clone CI run of commit 7c2e69b, with the circuits and 50 ps clock edges of this build and
+every core busy, the tran bench took 21 minutes at tt.
 
 `.ci/run` checks for the system tools, calls `make test` and `make gds`, then runs
 `signoff run` on both configurations, `signoff/reecap.toml` (kind models, the whole converter) and
@@ -100,8 +107,13 @@ at a time, so that is the time on one core of this machine (8 cores, shared with
 At its end it prints its wall minutes and its CPU-minutes, the user and system time of the script
 and of everything it started, ngspice under signoff included. Only a last line of `SIGNOFF PASS`
 from each configuration is signed off. What is not met yet is listed in
-`signoff/pending`. Two clean-clone runs took 25 and 32 minutes on 8 cores, most of it the four corners of
-tran (20 to 22 and 26 to 28 minutes each, run side by side).
+`signoff/pending`. A clean-clone run of commit 7c2e69b with an empty HOME took 32.7 minutes and 158.0
+CPU-minutes on this machine's 8 cores, beside the 2-core run below: the spec check 22.4 minutes (tran
+20 to 21 minutes a corner, wake about 10, stress 6, the four corners of each side by side), the
+planted faults 8.2 minutes, most of it the sndr fault's 20 model runs one after another. A run of the
+same commit pinned to 2 cores (`taskset -c 0,1 .ci/run`, started with it) had passed tran, the model
+and wake's start after 61 minutes and was still running when this was written. The 8-core run is
+over the 30 minutes and 150 CPU-minutes aimed at.
 
 | target | what it runs |
 |---|---|
