@@ -111,9 +111,10 @@ from each configuration is signed off. What is not met yet is listed in
 CPU-minutes on this machine's 8 cores, beside the 2-core run below: the spec check 22.4 minutes (tran
 20 to 21 minutes a corner, wake about 10, stress 6, the four corners of each side by side), the
 planted faults 8.2 minutes, most of it the sndr fault's 20 model runs one after another. A run of the
-same commit pinned to 2 cores (`taskset -c 0,1 .ci/run`, started with it) had passed tran, the model
-and wake's start after 61 minutes and was still running when this was written. The 8-core run is
-over the 30 minutes and 150 CPU-minutes aimed at.
+same commit on a second clean clone, pinned to 2 cores (`taskset -c 0,1 .ci/run`, started with it),
+took 86.7 minutes and 147.3 CPU-minutes, with the same verdicts (the spec check 75.7 minutes, the
+faults 8.6). The 8-core run is over the 30 minutes aimed at, and its CPU-minutes over the 150, as it
+shared two of its cores with the pinned run.
 
 | target | what it runs |
 |---|---|
