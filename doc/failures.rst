@@ -486,7 +486,11 @@ its 20 ps output step was also ngspice's largest internal step, 2000 points for 
 15 ns, each step ends 12 ns after it, and the step is 100 ps: 5.6 CPU-minutes, sigma 1.2992 mV as
 before. tran, wake and stress stay at about 130 CPU-minutes for four corners: their time is device
 evaluation at the configuration's tolerances, and KLU, a higher iteration limit and a larger
-largest step did not help (Runs outside CI, section "CPU time of the benches at tt"). Still open.
+largest step did not help (Runs outside CI, section "CPU time of the benches at tt"). wake now runs at
+tran's relative tolerance of 3e-4 (8.2 against 13.0 minutes at tt, the same figures). The clean-clone
+CI run of 7c2e69b took 32.7 minutes and 158.0 CPU-minutes on 8 cores, beside a run of the same commit
+pinned to 2 cores (86.7 minutes, 147.3 CPU-minutes). Still open: tran, at 20 to 21 minutes a corner,
+is the largest part.
 
 Sine deck stopped with a quiet isolbox diode named
 --------------------------------------------------
