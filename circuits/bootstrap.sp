@@ -40,6 +40,7 @@ xdelay_c trk_rc VSS cap_cmim w=8u l=8u
 * nmos wide enough to hold trkb_late low while en falls through the nor's gate charge
 xlate_n trkb_late trk_rc VSS VSS sg13_lv_nmos w=2u l=0.13u
 xlate_p trkb_late trk_rc VDD VDD sg13_lv_pmos w=2u l=0.13u
+* 4x4 um holds it against the gate charge of en's devices, as on trkb
 xlate_c trkb_late VSS cap_cmim w=4u l=4u
 
 * en_m: not trkb and not PD; high through pdb when both are low, and pulled
@@ -47,6 +48,7 @@ xlate_c trkb_late VSS cap_cmim w=4u l=4u
 xen_m_p en_m trkb pdb VDD sg13_lv_pmos w=2u l=0.13u
 xen_m_n1 en_m trkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xen_m_n2 en_m pd_in VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* 3x3 um holds it against the charge of xen_nor_p, which it feeds
 xen_m_c en_m VSS cap_cmim w=3u l=3u
 * en: en_m and not trkb_late, pulled low at once by trkb or PD
 xen_nor_n1 en trkb VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -58,7 +60,7 @@ xen_c en VSS cap_cmim w=5u l=5u
 * enb follows en through about 150 ps of rc at turn-on, so that the well stays
 * on VSS while GATE draws its charge from the boost capacitor; released at once,
 * the well was dragged 70 mV under VSS. at turn-off the rc is emptied at once
-* by the nor's own inputs, since the well must then fall without delay
+* by the nor's own inputs, so that the well's slow fall below starts at once
 * (0.4 ns since the 5x5 um cap grew to 8x8: en_rc's faster edge kicked enb
 * 19 mV over VDD through the inverter's gate charge)
 xenb_r en en_rc VSS rppd w=0.5u l=7.5u
@@ -66,8 +68,8 @@ xenb_c en_rc VSS cap_cmim w=8u l=8u
 xenb_off_n1 en_rc trkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 xenb_off_n2 en_rc pd_in VSS VSS sg13_lv_nmos w=1u l=0.13u
 xenb_inv_n enb en_rc VSS VSS sg13_lv_nmos w=2u l=0.13u
-* enb rises over about 1 ns so that the well falls no faster than GATE can
-* follow it through xconnect; a fast fall left GATE 0.18 V over VDD above BULK
+* enb rises slowly so that the well falls no faster than GATE can follow it
+* through xconnect; a fast fall left GATE 0.18 V over VDD above BULK
 * about 7 ns (10 to 90 %): the well, and with it GATE near VIN = VREF, falls slowly
 * enough that the input switches' channel charge moves the input source
 * less than 5 mV through its 100 ohm (7.4 mV over 2.5 ns at tt, 7.1 mV at
