@@ -251,6 +251,8 @@ def bit_steps(time, clk, cmpen, vdd):
 
 def lowest_in(time, signal, start, end):
     inside = (time >= start) & (time < end)
+    if not np.any(inside):
+        raise StressError(f"no time point between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
     return float(np.min(signal[inside]))
 
 
@@ -291,10 +293,15 @@ def measure(run_dir):
     vref = vector(vectors, "v(vref)")
     vtn = value_at(time, vector(vectors, "v(vtn)"), time[-1])
     vtp = vdd - value_at(time, vector(vectors, "v(vtp)"), time[-1])
+    for name, threshold in (("NMOS", vtn), ("PMOS", vtp)):
+        if not 0.1 < threshold < 0.8:
+            raise StressError(f"{name} threshold replica reads {threshold:.3f} V, outside 0.1 to 0.8 V")
     overdrive, settle, lead = np.inf, 0.0, np.inf
     gap, dip, gaps = np.inf, 0.0, []
     lows = {}
     steps_of = bit_steps(time, vector(vectors, "v(clk)"), vector(vectors, "v(cmpen)"), vdd)
+    if not steps_of:
+        raise StressError("no bit step (rising CLK edge with CMPEN high) in the run")
     for side in ("p", "n"):
         gate = vector(vectors, f"v(g{side})")
         vin = vector(vectors, f"v(vin{side})")

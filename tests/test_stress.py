@@ -265,3 +265,9 @@ def test_bit_steps_follow_cmpen():
     cmpen = np.where((time > 100.2e-9) & (time < 300.2e-9), vdd, 0.0)
     steps = stress.bit_steps(time, clk, cmpen, vdd)
     assert [round(a * 1e9) for a, _ in steps] == [100, 150, 200, 250]
+
+
+def test_lowest_in_empty_window_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(stress.StressError):
+        stress.lowest_in(time, time, 2e-9, 3e-9)
