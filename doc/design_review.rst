@@ -176,7 +176,7 @@ were found while building and running the design, not by the review.
        alone; .ci/run prints its CPU-minutes, and this step cuts CI to 150 CPU-minutes first.
      - the wall and CPU-minutes that .ci/run prints, on 8 cores and on one clean clone pinned to
        2 cores
-     - open: .ci/run prints its CPU-minutes; comp_offset's 40 samples went from 15.9 to 5.6 CPU-minutes at tt and wake from 13.0 to 8.2 (reltol 3e-4, as tran), see Runs outside CI. Clean-clone CI at 7c2e69b took 32.7 minutes and 158.0 CPU-minutes on 8 cores, beside a run of the same commit pinned to 2 cores (86.7 minutes and 147.3 CPU-minutes, exit 0): the 8-core run is over the 30 minutes and 150 CPU-minutes of this step, with tran at 20 to 21 minutes a corner the largest part; the low-power bench is not yet built
+     - open: .ci/run prints its CPU-minutes; comp_offset's 40 samples went from 15.9 to 5.6 CPU-minutes at tt and wake from 13.0 to 8.2 (reltol 3e-4, as tran), see Runs outside CI. Clean-clone CI at 7c2e69b took 32.7 minutes and 158.0 CPU-minutes on 8 cores, beside a run of the same commit pinned to 2 cores (86.7 minutes and 147.3 CPU-minutes, exit 0): the 8-core run is over the 30 minutes and 150 CPU-minutes of this step; alone, clean-clone CI at d009270 took 29.8 minutes and 153.7 CPU-minutes, still over the 150, with tran at 20 to 21 minutes a corner the largest part; the low-power bench is not yet built
    * - R21
      - Drawing the arrays disarms the fault that moves the model: arm9_half_units.patch edits xarm9
        in cdac_half.sp, which no bench simulates once the arms run from the extracted array.

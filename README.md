@@ -114,7 +114,9 @@ planted faults 8.2 minutes, most of it the sndr fault's 20 model runs one after 
 same commit on a second clean clone, pinned to 2 cores (`taskset -c 0,1 .ci/run`, started with it),
 took 86.7 minutes and 147.3 CPU-minutes, with the same verdicts (the spec check 75.7 minutes, the
 faults 8.6). The 8-core run is over the 30 minutes aimed at, and its CPU-minutes over the 150, as it
-shared two of its cores with the pinned run.
+shared two of its cores with the pinned run. A later clean-clone run of commit d009270 (the stress
+measurement's added checks and comments since 7c2e69b), alone on the 8 cores, took 29.8 minutes and
+153.7 CPU-minutes, exit 0, with the same verdicts: within the 30 minutes, over the 150 CPU-minutes.
 
 | target | what it runs |
 |---|---|
