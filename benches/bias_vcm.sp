@@ -22,8 +22,8 @@ rpd pd_source pd 100
 vwake wake_source 0 pwl(0 0 {trel} 0 {trel+100p} {vdd} {trel+5*tclk} {vdd} {trel+5*tclk+100p} 0)
 rwake wake_source wake 100
 
-xbias ibias ibc pd vdd_bias 0 bias_cell
-xvcm vcm pd wake vdd_vcm 0 vcm_gen
+xbias ibias ibc pd 0 vdd_bias 0 bias_cell
+xvcm vcm pd wake 0 vdd_vcm 0 vcm_gen
 
 * next stage of the bias cell: the comparator's pmos diode
 xdiode ibc ibc vdd_load vdd_load sg13_lv_pmos w=4u l=1u

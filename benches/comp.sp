@@ -31,7 +31,7 @@ vclkc clkc_source 0 pulse(0 {vdd} 10n 100p 100p 22.6273n {tclk})
 rclkc clkc_source clkc 100
 cwclkc clkc 0 10f
 
-xbias ibias ibc pd vdd 0 bias_cell
+xbias ibias ibc pd 0 vdd 0 bias_cell
 xcmp inp inn ibc clkc pd comp vdd 0 comparator
 
 * next-stage input and wire
@@ -45,7 +45,7 @@ rnoisep noisep ninp 100
 rnoisen cm ninn 100
 cnoisep ninp 0 2.2p
 cnoisen ninn 0 2.2p
-xbiasnoise ibiasnoise ibcnoise pd vddnoise 0 bias_cell
+xbiasnoise ibiasnoise ibcnoise pd 0 vddnoise 0 bias_cell
 inoiseref 0 ibiasnoise dc 10u
 xcorenoise ninp ninn ibcnoise 0 0 noiseoutp noiseoutn vddnoise 0 comp_core
 cnoiseoutp noiseoutp 0 1f

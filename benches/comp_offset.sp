@@ -32,7 +32,7 @@ vclkc clkc_source 0 pulse(0 {vdd} 15n 100p 100p 22.6273n 45.4545n)
 rclkc clkc_source clkc 100
 cwclkc clkc 0 10f
 
-xbias ibias ibc pd vdd 0 bias_cell
+xbias ibias ibc pd 0 vdd 0 bias_cell
 xcmp inp inn ibc clkc pd comp vdd 0 comparator
 ccomp comp 0 10f
 

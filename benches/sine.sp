@@ -40,7 +40,11 @@ rclk clk_source clk 100
 vpd pd_source 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 rpd pd_source pd 100
 
-xadc vinp vinn vref vdd 0 ibias clk pd
+* normal range
+vlp lp_source 0 0
+rlp lp_source lp 100
+
+xadc vinp vinn vref vdd 0 ibias clk pd lp
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 drdy reecap
 
 * macro outputs loaded like a cmos input and its wire

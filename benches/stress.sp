@@ -13,7 +13,7 @@ rinn vinn_ideal vinn 100
 
 * timing and VCM
 xphase clk trk cmpen pd topsw trkd hold clkc vdd 0 phase_gen
-xvcm vcm pd wake vdd 0 vcm_gen
+xvcm vcm pd wake 0 vdd 0 vcm_gen
 
 * positive side
 xbp vinp trkd pd gp bulkp vdd 0 bootstrap

@@ -21,7 +21,7 @@ xdac vin 0 0 top vcm 0 vref vdd 0
 * plate's voltage so that its gate current is read apart
 etopc topc_copy 0 top 0 1
 vtopc topc_copy topc 0
-xbias ibias ibc 0 vdd 0 bias_cell
+xbias ibias ibc 0 0 vdd 0 bias_cell
 xcomp vcm topc ibc 0 0 comp vdd 0 comparator
 
 .save v(top) i(vtop) i(vtopc)

@@ -52,7 +52,11 @@ rclk clk_source clk 100
 vpd pd_source 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 rpd pd_source pd 100
 
-xadc vinp vinn vref vdd 0 ibias clk pd
+* normal range
+vlp lp_source 0 0
+rlp lp_source lp 100
+
+xadc vinp vinn vref vdd 0 ibias clk pd lp
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 drdy reecap
 
 * macro outputs loaded like a cmos input and its wire
@@ -70,7 +74,7 @@ cdrdy drdy 0 5f
 
 .save v(inp_source) v(inn_source) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 + v(dout6) v(dout7) v(dout8) v(dout9) i(vdd) i(vref) v(vref_source) v(vdd)
-+ v(xadc.trk) v(xadc.cmpen) v(xadc.pda) v(xadc.wake) v(xadc.b0) v(xadc.b9) v(xadc.bn0) v(xadc.bn9)
++ v(xadc.trk) v(xadc.cmpen) v(xadc.pda) v(xadc.wake) v(xadc.biasoff) v(xadc.b0) v(xadc.b9) v(xadc.bn0) v(xadc.bn9)
 
 * 3e-4 in place of the configuration's 1e-4 cuts about a third of the time points
 .options reltol=3e-4

@@ -1,8 +1,8 @@
-.subckt adc_core VINP VINN VREF IBIAS CLK TRK CMPEN PDA WAKE B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 COMP VDD VSS
+.subckt adc_core VINP VINN VREF IBIAS CLK TRK CMPEN PDA WAKE BIASOFF LP B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 COMP VDD VSS
 
 * bias, common mode and phases
-xbias IBIAS ibc PDA VDD VSS bias_cell
-xvcm vcm PDA WAKE VDD VSS vcm_gen
+xbias IBIAS ibc PDA BIASOFF VDD VSS bias_cell
+xvcm vcm PDA WAKE LP VDD VSS vcm_gen
 xphase CLK TRK CMPEN PDA topsw trkd hold clkc VDD VSS phase_gen
 
 * p side: arm i follows b_i

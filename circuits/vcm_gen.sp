@@ -1,5 +1,5 @@
 * common-mode reference, one third of VDD
-.subckt vcm_gen VCM PD WAKE VDD VSS
+.subckt vcm_gen VCM PD WAKE LP VDD VSS
 
 * control: fast leg while WAKE and not PD
 xwake_inv_n wake_b WAKE VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -6,6 +6,7 @@ module adc_analog (
   input  logic       trk,
   input  logic       cmp_en,
   input  logic       pd_a,
+  input  logic       bias_off,
   input  logic [9:0] b,
   input  logic [9:0] bn,
   input  real        vinp,
@@ -203,9 +204,11 @@ module adc_analog (
       // kick of the integrating comparator on the floating plates, by the arrays' share on VREF
       kick = kick_common + kick_array * (c_on_vref(1'b1, b) / c_dac_p - c_on_vref(1'b0, bn) / c_dac_n);
 
-      // top_n on the plus input: high keeps the bit
+      // top_n on the plus input: high keeps the bit; with its bias off the
+      // comparator decides nothing
       n_c = sigma_c * gauss();
-      comp <= #(COMP_DELAY) (v_top_n - v_top_p + kick + v_os + n_c > 0.0);
+      if (bias_off !== 1'b0) comp <= #(COMP_DELAY) 1'bx;
+      else comp <= #(COMP_DELAY) (v_top_n - v_top_p + kick + v_os + n_c > 0.0);
 
       q_leak_p = q_leak_p + i_leak(LEAK_P, v_top_p) * t_trial;
       q_leak_n = q_leak_n + i_leak(LEAK_N, v_top_n) * t_trial;

@@ -12,7 +12,7 @@ module model_tb;
   logic clk = 1'b0;
   logic pd = 1'b0;
   logic comp;
-  logic trk, cmp_en, pd_a, wake, drdy;
+  logic trk, cmp_en, pd_a, wake, bias_off, drdy;
   logic [9:0] b, bn, dout;
 
   real vinp = COMMON_MODE;
@@ -21,12 +21,12 @@ module model_tb;
   real dvinn = 0.0;
 
   sar_ctrl controller (
-    .clk(clk), .pd(pd), .comp(comp), .trk(trk), .cmp_en(cmp_en), .pd_a(pd_a),
-    .wake(wake), .b(b), .bn(bn), .dout(dout), .drdy(drdy)
+    .clk(clk), .pd(pd), .comp(comp), .lp(1'b0), .trk(trk), .cmp_en(cmp_en), .pd_a(pd_a),
+    .wake(wake), .bias_off(bias_off), .b(b), .bn(bn), .dout(dout), .drdy(drdy)
   );
 
   adc_analog analog (
-    .clk(clk), .trk(trk), .cmp_en(cmp_en), .pd_a(pd_a), .b(b), .bn(bn),
+    .clk(clk), .trk(trk), .cmp_en(cmp_en), .pd_a(pd_a), .bias_off(bias_off), .b(b), .bn(bn),
     .vinp(vinp), .vinn(vinn), .dvinp(dvinp), .dvinn(dvinn), .comp(comp)
   );
 

@@ -69,7 +69,7 @@ vbias_supply bias_supply 0 {{vdd}}
 ibias bias_supply ibias 10u
 
 * common-mode reference on its own, for its settled value
-xvcm vcm_out 0 0 vdd 0 vcm_gen
+xvcm vcm_out 0 0 0 vdd 0 vcm_gen
 
 * both arrays in a bit trial: top-plate, input, reference and ground switches
 * open, every bottom plate held by a source, the plates driven from their tops
@@ -81,7 +81,7 @@ xdacn vin 0 0 topn vcm 0 vref vdd 0 {off} cdac_half
 
 * comparator core held in reset between decisions, and the wire on each plate;
 * with its phase logic and latch the operating point failed at ss_cold
-xbias ibias ibc 0 vdd 0 bias_cell
+xbias ibias ibc 0 0 vdd 0 bias_cell
 xcore topn topp ibc vdd 0 outp outn vdd 0 comp_core
 cwtopp topp 0 {wire['p']}
 cwtopn topn 0 {wire['n']}
@@ -189,7 +189,7 @@ ctopn inn 0 2.2p
 vclkc clkc_source 0 pulse(0 {{vdd}} {CLOCK_EDGE} 100p 100p 22.6273n 45.4545n)
 rclkc clkc_source clkc 100
 cwclkc clkc 0 10f
-xbias ibias ibc pd vdd 0 bias_cell
+xbias ibias ibc pd 0 vdd 0 bias_cell
 xcmp inp inn ibc clkc pd comp vdd 0 comparator
 ccomp comp 0 10f
 
@@ -271,7 +271,7 @@ iref 0 ibias dc 10u
 vclkc clkc_source 0 pulse(0 {{vdd}} {CLOCK_EDGE} 100p 100p 22.6273n 45.4545n)
 rclkc clkc_source clkc 100
 cwclkc clkc 0 10f
-xbias ibias ibc pd vdd 0 bias_cell
+xbias ibias ibc pd 0 vdd 0 bias_cell
 xcmp topn topp ibc clkc pd comp vdd 0 comparator
 ccomp comp 0 10f
 
@@ -296,7 +296,7 @@ rnoisen cm ninn 100
 cnoisep ninp 0 2.2p
 cnoisen ninn 0 2.2p
 inoiseref 0 ibias dc 10u
-xbias ibias ibc 0 vdd 0 bias_cell
+xbias ibias ibc 0 0 vdd 0 bias_cell
 xcore ninp ninn ibc 0 0 noiseoutp noiseoutn vdd 0 comp_core
 cnoiseoutp noiseoutp 0 1f
 cnoiseoutn noiseoutn 0 1f

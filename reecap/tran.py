@@ -9,7 +9,7 @@ from .codes import code_error_lsb, ideal_code, read_codes
 CLOCK_PERIOD = 1 / 22e6
 # first line of the table of the eight dc codes in the bench's log, which make tran prints (tran_report)
 CODES_HEADER = "input_v      code  ideal  error_lsb  code_after_step"
-BRIDGED = ["xadc.trk", "xadc.cmpen", "xadc.pda", "xadc.wake", "xadc.b0", "xadc.b9",
+BRIDGED = ["xadc.trk", "xadc.cmpen", "xadc.pda", "xadc.wake", "xadc.biasoff", "xadc.b0", "xadc.b9",
            "xadc.bn0", "xadc.bn9", "drdy"] + [f"dout{i}" for i in range(10)]
 
 

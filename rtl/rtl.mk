@@ -21,7 +21,7 @@ $(COSIM_LIBRARY): rtl/sar_ctrl_cosim.sv $(RTL_SOURCES) rtl/rtl.mk
 	    || { cat vlnggen.log; exit 1; }
 	@test -f $(COSIM_DIR)/work/.so || { cat $(COSIM_DIR)/work/vlnggen.log; \
 	    echo "cosim: vlnggen made no library"; exit 1; }
-	@printf 'in,2,0\nresult,10,0\ndrive,23,0\n' > $(COSIM_DIR)/work/expected_ports
+	@printf 'in,3,0\nresult,11,0\ndrive,23,0\n' > $(COSIM_DIR)/work/expected_ports
 	@cat $(COSIM_DIR)/work/_obj_dir/inputs.h $(COSIM_DIR)/work/_obj_dir/outputs.h \
 	    $(COSIM_DIR)/work/_obj_dir/inouts.h | sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' \
 	    | cmp -s - $(COSIM_DIR)/work/expected_ports \

@@ -1,31 +1,38 @@
 module sar_ctrl #(
-  parameter int FIRST_TRACK = 4
+  parameter int FIRST_TRACK = 4,
+  parameter int IDLE_CYCLES = 33
 ) (
   input  logic       clk,
   input  logic       pd,
   input  logic       comp,
+  input  logic       lp,
   output logic       trk,
   output logic       cmp_en,
   output logic       pd_a,
   output logic       wake,
+  output logic       bias_off,
   output logic [9:0] b,
   output logic [9:0] bn,
   output logic [9:0] dout,
   output logic       drdy
 );
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     SLEEP,
     BOOST,
     TRACK,
-    TRIAL
+    TRIAL,
+    IDLE
   } state_t;
 
   localparam logic [7:0] FIRST_TRACK_LEFT = 8'(FIRST_TRACK - 1);
+  localparam logic [7:0] IDLE_LEFT = 8'(IDLE_CYCLES - 1);
 
   state_t     state;
   logic [1:0] sync;
+  logic [1:0] lp_sync;
   logic       run;
+  logic       lp_frame;
   logic [7:0] track_left;
   logic [3:0] trial_bit;
   logic [9:0] trial_mask;
@@ -41,6 +48,18 @@ module sar_ctrl #(
       sync <= 2'b00;
     end else begin
       sync <= {sync[0], 1'b1};
+    end
+  end
+
+  // lp passes two flip-flops of its own, cleared with the reset synchroniser;
+  // a frame takes lp_sync[1] at its first edge and keeps it to its end, so the
+  // first frame that starts three or more edges after a change of lp runs in
+  // the new range
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      lp_sync <= 2'b00;
+    end else begin
+      lp_sync <= {lp_sync[0], lp};
     end
   end
 
@@ -65,6 +84,8 @@ module sar_ctrl #(
       trk <= 1'b0;
       cmp_en <= 1'b0;
       wake <= 1'b0;
+      bias_off <= 1'b0;
+      lp_frame <= 1'b0;
       track_left <= 8'd0;
       trial_bit <= 4'd0;
       b <= 10'd0;
@@ -80,7 +101,8 @@ module sar_ctrl #(
           wake <= 1'b1;
         end
 
-        // boost capacitors charge for one cycle before the first track
+        // boost capacitors charge for one cycle before the first track; the
+        // wake frame keeps lp_frame from reset, so it has no idle in either range
         BOOST: begin
           state <= TRACK;
           trk <= 1'b1;
@@ -101,20 +123,44 @@ module sar_ctrl #(
           end
         end
 
+        // the lsb capture ends the trials: a low-power frame idles with the
+        // arms on its code and the comparator's bias off, any other frame
+        // starts the next track at once
         TRIAL: begin
           if (trial_bit == 4'd0) begin
-            state <= TRACK;
-            trk <= 1'b1;
             cmp_en <= 1'b0;
-            track_left <= 8'd0;
             b <= decided;
             dout <= decided;
             drdy <= 1'b1;
+            if (lp_frame) begin
+              state <= IDLE;
+              bias_off <= 1'b1;
+              track_left <= IDLE_LEFT;
+            end else begin
+              state <= TRACK;
+              trk <= 1'b1;
+              lp_frame <= lp_sync[1];
+              track_left <= 8'd0;
+            end
           end else begin
             trial_bit <= trial_bit - 4'd1;
             b <= decided | (trial_mask >> 1);
           end
         end
+
+        // the bias comes back with the track, a cycle before the first trial
+        IDLE: begin
+          if (track_left == 8'd0) begin
+            state <= TRACK;
+            trk <= 1'b1;
+            bias_off <= 1'b0;
+            lp_frame <= lp_sync[1];
+          end else begin
+            track_left <= track_left - 8'd1;
+          end
+        end
+
+        default: state <= SLEEP;
       endcase
     end
   end

@@ -36,6 +36,7 @@ module sar_ctrl_tb;
   logic       cmp_en;
   logic       pd_a;
   logic       wake;
+  logic       bias_off;
   logic [9:0] b;
   logic [9:0] bn;
   logic [9:0] dout;
@@ -45,10 +46,12 @@ module sar_ctrl_tb;
     .clk(clk),
     .pd(pd),
     .comp(comp),
+    .lp(1'b0),
     .trk(trk),
     .cmp_en(cmp_en),
     .pd_a(pd_a),
     .wake(wake),
+    .bias_off(bias_off),
     .b(b),
     .bn(bn),
     .dout(dout),
@@ -65,6 +68,7 @@ module sar_ctrl_tb;
     .trk(trk),
     .cmp_en(cmp_en),
     .pd_a(pd_a),
+    .bias_off(bias_off),
     .b(b),
     .bn(bn),
     .vinp(vinp),
