@@ -9,7 +9,7 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/layout/comp_core.gds
 SIGNOFF_OUT ?= build/signoff
 
-.PHONY: all tran comp wake stress bias_vcm offset-corners crossings sine top-leak test ci gds layout datasheet flow model
+.PHONY: all tran comp wake lp stress bias_vcm offset-corners crossings sine top-leak test ci gds layout datasheet flow model
 
 all: cosim
 
@@ -26,6 +26,10 @@ tran: cosim gds model
 
 wake: cosim gds
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
+
+# the low-power range: released with LP high, two 44-cycle frames
+lp: cosim gds
+	$(SIGNOFF) sim $(CONFIG) lp --corner $(CORNER)
 
 comp: gds
 	$(SIGNOFF) sim $(CONFIG) comp --corner $(CORNER)

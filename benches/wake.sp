@@ -1,4 +1,4 @@
-reecap wake: power-down current, then release and time to the first valid code
+reecap wake: power-down current, release, time to the first valid code, and a change to the low-power range and back
 
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/adc_core.sp
@@ -10,7 +10,11 @@ reecap wake: power-down current, then release and time to the first valid code
 .param trel1 = {2*tclk + 1n}
 .param tpd = {trel1 + 12.3*tclk}
 .param trel2 = {45*tclk + 1n}
-.param tstop = {trel2 + 76*tclk}
+* after the second release: the wake frame's code at the 18th rising edge, then a normal frame in
+* whose trials lp rises, a low-power frame of 44 cycles in whose trials lp falls, and a normal frame
+.param tlp_rise = {trel2 + 22.5*tclk}
+.param tlp_fall = {trel2 + 34.5*tclk}
+.param tstop = {trel2 + 85.5*tclk}
 .param vd = 0.437
 
 * supplies
@@ -36,7 +40,11 @@ rclk clk_source clk 100
 vpd pd_source 0 pwl(0 {vdd} {trel1} {vdd} {trel1+50p} 0 {tpd} 0 {tpd+50p} {vdd} {trel2} {vdd} {trel2+50p} 0)
 rpd pd_source pd 100
 
-xadc vinp vinn vref vdd 0 ibias clk pd
+* range select: normal through the release, low power for one frame
+vlp lp_source 0 pwl(0 0 {tlp_rise} 0 {tlp_rise+50p} {vdd} {tlp_fall} {vdd} {tlp_fall+50p} 0)
+rlp lp_source lp 100
+
+xadc vinp vinn vref vdd 0 ibias clk pd lp
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 drdy reecap
 
 * macro outputs loaded like a cmos input and its wire
@@ -54,6 +62,7 @@ cdrdy drdy 0 5f
 
 .save v(pd_source) v(drdy) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 + v(dout6) v(dout7) v(dout8) v(dout9) i(vdd) i(vref) v(vdd) v(xadc.trk) v(xadc.xcore.vcm)
++ v(lp_source) v(xadc.biasoff)
 
 * 3e-4 in place of the configuration's 1e-4, as in tran: 8.2 against 13 minutes at tt, with the
 * same wake time and codes, VCM's error 0.5104 against 0.5112 % and the power-down current

@@ -72,6 +72,7 @@ The state is signoff's: "met on the schematic" means that the row's configuratio
 | IBIAS | in | 10 µA bias current |
 | CLK | in | 22 MHz conversion clock |
 | PD | in | power-down, high asserts asynchronously, release synchronised to CLK |
+| LP | in | range select: high selects the 500 kS/s low-power range, taken at the start of a frame through two flip-flops on CLK |
 | DOUT[9:0] | out | output code, offset binary |
 | DRDY | out | high for one cycle when DOUT holds a new code |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
@@ -80,6 +81,14 @@ DOUT is valid from one DRDY pulse to the next while PD is low. PD clears DOUT an
 code must be captured before PD is raised. The release of PD may come at any time: it reaches the
 controller through two flip-flops on CLK, and the first DRDY follows at the 18th rising edge of CLK
 after it, within 20 clock cycles.
+
+LP = 1 stretches each frame to 44 cycles of the same clock: the track cycle and ten trials as in
+the normal range, then 33 idle cycles in which the arms hold the last code and the comparator's
+clock and bias are off, so the converter runs at 500 kS/s. LP may change at any time. It passes two
+flip-flops on CLK and is taken at a frame's first edge, the one that starts its track, so a frame
+never changes length once started, and the first frame that starts three or more rising edges after
+a change runs in the new range. The frame after a power-down release is the same in both ranges,
+and the frames after it follow LP.
 
 ## Set-up
 
