@@ -2,7 +2,8 @@
 
 The model is rtl/sar_ctrl.sv around model/adc_analog.sv, built once by `make model` into
 build/model/. The `model` bench (python3 -m reecap.model) runs the block simulations of its corner
-and sample, then the model, and prints sndr_db, dnl_lsb, inl_lsb and dc_code_1..8.
+and sample, then the model, and prints sndr_db, sndr_lp_db (the 500 kS/s low-power range),
+dnl_lsb, inl_lsb and dc_code_1..8.
 """
 
 import os
@@ -24,6 +25,10 @@ MODEL = ROOT / "build" / "model" / "model"
 LEVELS = 1024
 TRAN_INPUTS = (-0.9, 0.9, -0.642857, 0.642857, -0.385714, 0.385714, -0.128571, 0.128571)
 SINE_SAMPLES, SINE_CYCLES, SINE_DBFS = 4096, 2047, -0.5
+SINE_LP_SAMPLES, SINE_LP_CYCLES, SINE_LP_DBFS = 4096, 2047, -0.5
+# the low-power record's seed is 3 seed + 1 moved by this, apart from every normal-range seed
+# (3 seed + 1 to 3 seed + 3) of any sample seed under 3e8, and within a 32-bit integer
+LP_SEED_OFFSET = 1 << 30
 HIST_SAMPLES, HIST_CYCLES, HIST_OVERDRIVE = 262144, 31337, 1.01
 MIDDLE_HITS = 100
 DC_REPEAT = 2
@@ -164,8 +169,8 @@ def read_codes(path, expected):
     return codes
 
 
-def run_model(parameters, work, name, seed, arguments, expected, timeout=120):
-    """One run of the built model; returns its codes."""
+def run_model(parameters, work, name, seed, arguments, expected, lp=False, timeout=120):
+    """One run of the built model, in the low-power range when lp is true; returns its codes."""
     if not MODEL.is_file():
         raise ModelError(f"{MODEL} is missing: run make model")
     work = Path(work)
@@ -174,7 +179,8 @@ def run_model(parameters, work, name, seed, arguments, expected, timeout=120):
     write_parameters(parameters, params)
     if output.exists():
         output.unlink()
-    command = [str(MODEL), f"+params={params}", f"+seed={seed}", f"+out={output}"] + arguments
+    command = [str(MODEL), f"+params={params}", f"+seed={seed}", f"+out={output}",
+               f"+lp={1 if lp else 0}"] + arguments
     try:
         result = subprocess.run(command, cwd=work, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
@@ -208,11 +214,12 @@ def model_codes(parameters, vdiffs, seed, work=None):
     return [int(c) for c in codes[DC_REPEAT - 1::DC_REPEAT]]
 
 
-def sine_codes(parameters, work, seed, samples, cycles, amplitude, name):
+def sine_codes(parameters, work, seed, samples, cycles, amplitude, name, lp=False):
+    """Codes of a coherent sine, sample k at k frames (500 ns, or 2 us with lp) from the first."""
     phase = np.random.default_rng(seed).uniform(0, 2 * np.pi)
     return run_model(parameters, work, name, seed,
                      ["+mode=sine", f"+samples={samples}", f"+cycles={cycles}",
-                      f"+amplitude={amplitude:.9f}", f"+phase={phase:.9f}"], samples)
+                      f"+amplitude={amplitude:.9f}", f"+phase={phase:.9f}"], samples, lp)
 
 
 def measure(parameters, work, seed):
@@ -228,15 +235,20 @@ def measure(parameters, work, seed):
         raise ModelError(f"histogram holds {middle_hits(hits):.0f} hits a middle code, under {MIDDLE_HITS}")
     dnl, inl = dnl_inl(hits)
     dc = model_codes(parameters, TRAN_INPUTS, 3 * seed + 3, work)
-    return {"sndr_db": sndr, "dnl_lsb": worst(dnl), "inl_lsb": worst(inl), "sine": sine,
-            "hits": hits, "dnl": dnl, "inl": inl, "dc": dc}
+    sine_lp = sine_codes(parameters, work, LP_SEED_OFFSET + 3 * seed + 1, SINE_LP_SAMPLES, SINE_LP_CYCLES,
+                         full_scale * 10 ** (SINE_LP_DBFS / 20), "sine_lp", lp=True)
+    sndr_lp = sndr_db(sine_lp, SINE_LP_CYCLES)
+    return {"sndr_db": sndr, "sndr_lp_db": sndr_lp, "dnl_lsb": worst(dnl), "inl_lsb": worst(inl),
+            "sine": sine, "sine_lp": sine_lp, "hits": hits, "dnl": dnl, "inl": inl, "dc": dc}
 
 
 def write_records(folder, parameters, result):
     folder = Path(folder)
-    with open(folder / "model_sine.csv", "w") as out:
-        out.write(f"cycles,{SINE_CYCLES}\n")
-        out.writelines(f"{k},{c}\n" for k, c in enumerate(result["sine"]))
+    for filename, cycles, record in (("model_sine.csv", SINE_CYCLES, result["sine"]),
+                                     ("model_sine_lp.csv", SINE_LP_CYCLES, result["sine_lp"])):
+        with open(folder / filename, "w") as out:
+            out.write(f"cycles,{cycles}\n")
+            out.writelines(f"{k},{c}\n" for k, c in enumerate(record))
     dnl, inl = result["dnl"], result["inl"]
     with open(folder / "model_hist.csv", "w") as out:
         out.write("code,hits,dnl_lsb,inl_lsb\n")
@@ -276,6 +288,7 @@ def main():
         return 1
     print(f"time: block simulations {blocks_done - start:.1f} s, model {time.monotonic() - blocks_done:.1f} s")
     print(f"sndr_db = {result['sndr_db']:.3f}")
+    print(f"sndr_lp_db = {result['sndr_lp_db']:.3f}")
     print(f"dnl_lsb = {result['dnl_lsb']:.4f}")
     print(f"inl_lsb = {result['inl_lsb']:.4f}")
     for number, code in enumerate(result["dc"], start=1):

@@ -253,6 +253,70 @@ def test_ideal_model_sine_reaches_the_quantiser_limit(tmp_path):
     codes = model.sine_codes(model.ideal_parameters(), tmp_path, 5, model.SINE_SAMPLES,
                              model.SINE_CYCLES, 10 ** (model.SINE_DBFS / 20), "sine")
     assert sndr_db(codes, model.SINE_CYCLES) == pytest.approx(61.46, abs=0.2)
+    codes_lp = model.sine_codes(model.ideal_parameters(), tmp_path, 5, model.SINE_LP_SAMPLES,
+                                model.SINE_LP_CYCLES, 10 ** (model.SINE_LP_DBFS / 20), "sine_lp", lp=True)
+    assert sndr_db(codes_lp, model.SINE_LP_CYCLES) == pytest.approx(61.46, abs=0.2)
+
+
+def _lag_table(parameters, tau):
+    table = parameters["tau_trk"].copy()
+    table[:, 1] = tau
+    return table
+
+
+@needs_model
+@pytest.mark.parametrize("lp, frame_time", [(False, 500e-9), (True, 2e-6)])
+def test_sample_k_is_the_sine_at_k_frames_less_the_tracking_lag(tmp_path, lp, frame_time):
+    parameters = model.ideal_parameters()
+    tau = 10e-9
+    parameters["tau_trk"] = _lag_table(parameters, tau)
+    seed, samples, cycles, amplitude = 7, 256, 127, 0.9
+    codes = model.sine_codes(parameters, tmp_path, seed, samples, cycles, amplitude, "sine", lp=lp)
+    # the phase as the bench passes it, to nine places
+    phase = float(f"{np.random.default_rng(seed).uniform(0, 2 * np.pi):.9f}")
+    angle = 2 * np.pi * cycles * np.arange(samples) / samples + phase
+    omega = 2 * np.pi * cycles / (samples * frame_time)
+    # about 29 LSB of lag at 500 ns a frame, 7 at 2 us
+    expected = amplitude * np.sin(angle) - tau * amplitude * omega * np.cos(angle)
+    assert codes.tolist() == sar_code(expected).tolist()
+
+
+@needs_model
+@pytest.mark.parametrize("lp", [None, "", "2", "yes", "1x"])
+def test_model_run_without_a_valid_lp_fails(tmp_path, lp):
+    params = tmp_path / "params.txt"
+    model.write_parameters(model.ideal_parameters(), params)
+    output = tmp_path / "codes.txt"
+    command = [str(model.MODEL), f"+params={params}", "+seed=1", f"+out={output}", "+mode=sine",
+               "+samples=64", "+cycles=31", "+amplitude=0.9", "+phase=0"]
+    if lp is not None:
+        command.append(f"+lp={lp}")
+    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "+lp must be 0 or 1" in result.stdout + result.stderr
+    assert not output.exists()
+
+
+def test_records_keep_their_seeds_and_the_lp_record_has_its_own(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_sine(parameters, work, seed, samples, cycles, amplitude, name, lp=False):
+        runs.append((name, seed, lp))
+        return ideal_code(coherent_sine(samples, cycles, amplitude, phase=0.3))
+
+    def fake_dc(parameters, vdiffs, seed, work=None):
+        runs.append(("dc", seed, False))
+        return sar_code(vdiffs).tolist()
+
+    monkeypatch.setattr(model, "sine_codes", fake_sine)
+    monkeypatch.setattr(model, "model_codes", fake_dc)
+    result = model.measure(model.ideal_parameters(), tmp_path, 5)
+    assert runs == [("sine", 16, False), ("histogram", 17, False), ("dc", 18, False),
+                    ("sine_lp", model.LP_SEED_OFFSET + 16, True)]
+    # apart from every normal-range seed of any sample seed under 3e8, within a 32-bit integer
+    assert model.LP_SEED_OFFSET + 1 > 3 * (3 * 10 ** 8) + 3
+    assert model.LP_SEED_OFFSET + 3 * (3 * 10 ** 8) + 1 < 2 ** 31
+    assert result["sndr_lp_db"] == pytest.approx(sndr_db(result["sine_lp"], model.SINE_LP_CYCLES))
 
 
 def _bench(tmp_path, monkeypatch, capsys, fake_model=None):
@@ -277,12 +341,18 @@ def _bench(tmp_path, monkeypatch, capsys, fake_model=None):
 def test_bench_prints_its_figures_and_records(tmp_path, monkeypatch, capsys):
     status, figures, run = _bench(tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert set(figures) == {"sndr_db", "dnl_lsb", "inl_lsb"} | {f"dc_code_{k}" for k in range(1, 9)}
+    assert set(figures) == {"sndr_db", "sndr_lp_db", "dnl_lsb", "inl_lsb"} | {f"dc_code_{k}" for k in range(1, 9)}
     assert float(figures["sndr_db"]) == pytest.approx(61.46, abs=0.2)
+    assert float(figures["sndr_lp_db"]) == pytest.approx(61.46, abs=0.2)
     assert [int(figures[f"dc_code_{k}"]) for k in range(1, 9)] == sar_code(model.TRAN_INPUTS).tolist()
     sine = (run / "model_sine.csv").read_text().splitlines()
     assert sine[0] == f"cycles,{model.SINE_CYCLES}" and len(sine) == model.SINE_SAMPLES + 1
     assert sine[1] == f"0,{sine[1].split(',')[1]}" and sine[-1].startswith(f"{model.SINE_SAMPLES - 1},")
+    sine_lp = (run / "model_sine_lp.csv").read_text().splitlines()
+    assert sine_lp[0] == f"cycles,{model.SINE_LP_CYCLES}" and len(sine_lp) == model.SINE_LP_SAMPLES + 1
+    codes_lp = np.array([int(line.split(",")[1]) for line in sine_lp[1:]])
+    assert [line.split(",")[0] for line in sine_lp[1:]] == [str(k) for k in range(model.SINE_LP_SAMPLES)]
+    assert sndr_db(codes_lp, model.SINE_LP_CYCLES) == pytest.approx(float(figures["sndr_lp_db"]), abs=0.001)
     assert (run / "model_hist.csv").read_text().startswith("code,hits,dnl_lsb,inl_lsb\n")
     assert len((run / "model_dc.csv").read_text().splitlines()) == 9
     assert (run / "model_params.csv").read_text().startswith("name,value,unit\n")
