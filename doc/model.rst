@@ -4,8 +4,11 @@ Real-number model
 The model is the controller that ships, ``rtl/sar_ctrl.sv``, around a real-number model of the
 analog part, ``model/adc_analog.sv``, so that every model code goes through the same logic as the
 transistors'. ``model/model_tb.sv`` clocks them at 22 MHz, releases power-down just after a rising
-edge and feeds a coherent sine or a list of DC levels. ``make model`` builds the three with
-Verilator into ``build/model/model``; a bench run only runs it. Icarus compiles the same sources
+edge and feeds a coherent sine or a list of DC levels, with the controller's lp held at ``+lp=0``
+or ``+lp=1`` (a run without it fails). It fails too when a code does not come one frame after the
+one before: 11 cycles, or 44 with lp, where the first code, the wake frame's, always comes 11
+cycles before the second. ``make model`` builds the three with Verilator into
+``build/model/model``; a bench run only runs it. Icarus compiles the same sources
 (the RTL bench uses it), but took 8 s for the 4096 samples of the sine record, against 0.07 s.
 
 Equations
@@ -66,7 +69,7 @@ The bench
 
 ``python3 -m reecap.model`` is the ``model`` command bench. It writes its decks in the run folder
 from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs them one after the other, prints every
-parameter as ``parameter NAME: VALUE UNIT``, then runs the model three times with seeds drawn from
+parameter as ``parameter NAME: VALUE UNIT``, then runs the model four times with seeds drawn from
 ``SIGNOFF_SEED``:
 
 - ``sndr_db``: 4096 samples of a sine at -0.5 dBFS with 2047 cycles (999.5 kHz), SNDR over every
@@ -76,12 +79,20 @@ parameter as ``parameter NAME: VALUE UNIT``, then runs the model three times wit
   160 hits a middle code; the bench fails under 100. The lowest and highest hit codes hold the
   sine's tails and have no DNL; a code beyond them is missing (DNL -1);
 - ``dc_code_1`` to ``dc_code_8``: the codes of tran's eight inputs, each converted twice and the
-  second code kept, as tran keeps it.
+  second code kept, as tran keeps it;
+- ``sndr_lp_db``: a sine as for ``sndr_db`` (4096 samples, 2047 cycles, -0.5 dBFS) in the 500 kS/s
+  range, lp high from the start: sample k is the sine at k times 2 us (249.9 kHz), though the
+  first code comes 11 cycles before the second, since the model's sampler takes the input given
+  for the sample's own instant. Its seed is 2^30 + 3 ``SIGNOFF_SEED`` + 1, apart from the other
+  records' 3 ``SIGNOFF_SEED`` + 1 to 3 for any sample seed under 3e8.
+
+The first three records and their seeds are those of the bench before the low-power range: with
+``+lp=0`` the testbench gives the same codes, record for record.
 
 It exits non-zero, and prints no figure, when a deck fails (ngspice error, missing or repeated
 result, a value out of its physical range) or when the model's output is missing, short or garbled.
-It writes ``model_sine.csv``, ``model_hist.csv``, ``model_dc.csv`` and ``model_params.csv`` in
-the run folder.
+It writes ``model_sine.csv``, ``model_sine_lp.csv``, ``model_hist.csv``, ``model_dc.csv`` and
+``model_params.csv`` in the run folder.
 
 ``reecap.model.block_parameters(work, header, netlist)`` and ``reecap.model.model_codes(parameters,
 inputs, seed)`` serve the tran bench: the same block simulations at its corner, then the model on
@@ -121,6 +132,11 @@ commit af2f2f4, schematic with the comparator core extracted:
      - 0.16 to 0.28
      - 0.49 to 0.59
      - 382 uV
+
+``signoff sim signoff/reecap.toml model --corner tt`` (five samples) at commit 972f65b, with the
+low-power record: sndr_db 60.22 to 60.40 dB, sndr_lp_db 60.21 to 60.41 dB, dnl_lsb 0.15 to 0.32,
+inl_lsb 0.15 to 0.22; each run 25 to 27 s of block simulations and 3.0 to 3.7 s of model, the five
+side by side (31 s wall).
 
 One run took 29 to 50 s of block simulations and 3 to 6 s of model with three runs side by side
 and other work on the machine. One run at a time (``--corner tt --samples 2 -j 1``, commit

@@ -8,7 +8,7 @@ from pathlib import Path
 from .plots import DRAW, PLOTS, gather_plots
 from .raw import RawError
 from .signoff_run import (CONFIGURATIONS, GENERATOR, DatasheetError, load_run, number, pending_reason,
-                          project_path)
+                          project_path, run_folders)
 
 README_START = "<!-- results: written by make datasheet -->"
 README_END = "<!-- end of results -->"
@@ -18,6 +18,20 @@ STATE_NOTE = (
     "some blocks from their schematic netlists, while the source column says whether the figure "
     "comes from the model, the schematic or the extracted comparator core.")
 LAYOUT_PICTURE = "comp_core_layout.png"
+CURVES = ["spectrum", "linearity", "agreement", "wake"]
+# the low-power range's rows and the figure each reads; a row in the configuration shows its own
+LOW_POWER = {
+    "lp_codes": "wake.lp_code_err_lsb",
+    "mode_change": "wake.mode_change_lsb",
+    "lp_codes_tt": "lp.code_err_lsb",
+    "lp_power": "lp.power_uw",
+    "lp_wake": "lp.t_wake_ns",
+    "sndr_lp": "model.sndr_lp_db",
+    "sndr_lp_stretch": "model.sndr_lp_db",
+}
+# what lp_power's bench prints apart, beside the row's figure, in its run folder's log
+POWER_PARTS = [("vdd_power_uw", "VDD"), ("vref_power_uw", "VREF")]
+BENCH_LOGS = ["command.log", "run.log"]
 
 
 # entries as text
@@ -73,7 +87,8 @@ and its input switches are NMOS devices whose gates are driven by one bootstrap 
 plates are held at VCM, one third of VDD from a decoupled rppd divider, while the bottom plates track the
 input. A PMOS-input latched comparator decides each bit, and a SystemVerilog controller runs the
 conversion: 11 cycles of the 22 MHz clock, one to track and ten bit trials from the MSB. The bias cell
-and the divider are gated off in power-down."""
+and the divider are gated off in power-down. With the pin LP high the macro converts at 500 kS/s on the
+same clock, each frame idling 33 more cycles with the comparator off (see "Low-power range")."""
 
 PINS = [
     ("VINP, VINN", "in", "differential input, ±1.0 V full scale at 0.5 V common mode"),
@@ -81,6 +96,9 @@ PINS = [
     ("IBIAS", "in", "10 µA bias current"),
     ("CLK", "in", "22 MHz conversion clock"),
     ("PD", "in", "power-down, high asserts asynchronously, release synchronised to CLK"),
+    ("LP", "in", "high selects the 500 kS/s low-power range, taken at the start of a frame through two "
+                 "flip-flops; the first frame that starts three or more clock edges after a change runs "
+                 "in the new range"),
     ("DOUT[9:0]", "out", "output code, offset binary"),
     ("DRDY", "out", "high for one cycle when DOUT holds a new code"),
     ("VDD, VSS", "supply", "1.08 V to 1.32 V"),
@@ -90,7 +108,8 @@ PINS_NOTE = """\
 DOUT is valid from one DRDY pulse to the next while PD is low. PD clears DOUT and DRDY at once, so a
 code must be captured before PD is raised. The release of PD may come at any time: it reaches the
 controller through two flip-flops on CLK, and the first DRDY follows at the 18th rising edge of CLK
-after it, within 20 clock cycles. The ideal code is floor(512·Vdiff/VREF + 512), clipped to 0 to 1023."""
+after it, within 20 clock cycles, in either range. The ideal code is floor(512·Vdiff/VREF + 512),
+clipped to 0 to 1023."""
 
 CONDITIONS = [
     ("supply VDD", "1.08", "1.2", "1.32", "V"),
@@ -98,7 +117,8 @@ CONDITIONS = [
     ("reference VREF", "", "1.0", "", "V"),
     ("bias current into IBIAS", "", "10", "", "µA"),
     ("clock CLK", "", "22", "", "MHz"),
-    ("conversion rate", "", "2", "", "MS/s"),
+    ("conversion rate, LP low", "", "2", "", "MS/s"),
+    ("conversion rate, LP high", "", "0.5", "", "MS/s"),
     ("differential input", "-1.0", "", "1.0", "V"),
     ("input common mode", "", "0.5", "", "V"),
 ]
@@ -131,10 +151,16 @@ def row_kind(row):
     return "locked" if row.locked else "own"
 
 
-def summary_rows(runs, pending):
+def low_power(row):
+    return row.config == "reecap" and row.name in LOW_POWER
+
+
+def summary_rows(runs, pending, keep=lambda row: True):
     rows = []
     for run in runs:
         for row in run.config.rows:
+            if not keep(row):
+                continue
             entries = [entry for entry in run.entries if entry.row is row]
             measured = [entry for entry in entries if entry.figures]
             if measured:
@@ -152,6 +178,95 @@ def summary_rows(runs, pending):
             rows.append([name, row_kind(row), row.limit_text(), figure, where, corners, source_text,
                          state_text(row, run.status, pending)])
     return rows
+
+
+def corner_rows(runs, keep):
+    rows = []
+    for run in runs:
+        for entry in run.entries:
+            if keep(entry.row):
+                name = entry.row.name if run.config.name == "reecap" else f"{entry.row.name} ({run.config.name})"
+                rows.append([name, entry.place, figure_text(entry), entry.row.limit_text(), entry.source,
+                             run_text(entry, run.commit["checkout"])])
+    return rows
+
+
+def printed_figure(folder, name):
+    """A figure that a bench printed as 'name = number' in its logs, with the log; None where it is not."""
+    found = []
+    for filename in BENCH_LOGS:
+        path = folder / filename
+        if path.is_file():
+            for text in re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text(), re.MULTILINE):
+                try:
+                    found.append((float(text), path))
+                except ValueError:
+                    raise DatasheetError(f"{path}: {name} = {text!r} is not a number") from None
+    if not found:
+        return None
+    if len({value for value, _ in found}) > 1:
+        raise DatasheetError(f"{folder}: {name} printed {len(found)} times with different values")
+    return found[0]
+
+
+def power_parts(run):
+    """VDD and VREF parts that lp_power's bench printed, at each place where the row has a figure."""
+    lines = []
+    for entry in run.entries:
+        if entry.row.name != "lp_power" or not entry.figures:
+            continue
+        folder = run_folders(run.out, entry.row, entry.worst())[0]
+        parts = []
+        for name, supply in POWER_PARTS:
+            printed = printed_figure(folder, name)
+            if printed is None:
+                parts.append(f"{supply} missing ({name} is not printed in {', '.join(BENCH_LOGS)} of "
+                             f"{run.path(folder)})")
+            else:
+                parts.append(f"{supply} {number(printed[0])} µW ({run.path(printed[1])})")
+        lines.append(f"lp_power at {entry.place}: {entry.row.bench} prints the power's parts apart, "
+                     f"{' and '.join(parts)}.")
+    return lines
+
+
+def low_power_text(run, pending, plots, drawn):
+    """The low-power range's section: its rows and figures, each with its run."""
+    lines = heading("Low-power range", "-")
+    lines += [
+        "With LP high the macro converts at 500 kS/s on the same 22 MHz clock. Each frame is 44 cycles: one",
+        "to track, ten bit trials, then 33 idle cycles in which the input switches stay off, the arms hold",
+        "the last code and the comparator's clock and bias are off; the bias comes back with the track, one",
+        "cycle before the first trial, so the sampling edge is the one of the 2 MS/s range. LP passes two",
+        "flip-flops and is taken at a frame's first edge, so a frame never changes length once started and",
+        "the first frame that starts three or more clock edges after a change runs in the new range. The wake",
+        "frame after a power-down release is the same in both ranges: with LP high the first code comes 11",
+        "cycles before the second, and every later code 44 cycles after the one before.", ""]
+    configured = {row.name: row for row in run.config.rows if low_power(row)}
+    absent = [f"{name} ({figure})" for name, figure in LOW_POWER.items() if name not in configured]
+    if configured:
+        lines += ["The range's rows, held by the same run as the rows above, with the figure each reads:", ""]
+        rows = summary_rows([run], pending, low_power)
+        for cells, row in zip(rows, configured.values()):
+            cells.insert(1, row.figure)
+        lines += list_table(["row", "figure", "kind", "limit", "worst figure", "at", "corners", "source", "state"],
+                            rows)
+        lines += ["Each of its figures at every corner, with its run folder:", ""]
+        lines += list_table(["row", "corner", "figure", "limit", "source", "run"], corner_rows([run], low_power),
+                            [16, 12, 26, 14, 14, 18])
+        lines += power_parts(run)
+        lines += [""] if lines[-1] else []
+    if absent:
+        lines += [f"Rows of the range not in the configuration of this run: {', '.join(absent)}.", ""]
+    if "spectrum_lp" in drawn:
+        plot = plots["spectrum_lp"]
+        lines += [f".. figure:: {PLOTS['spectrum_lp']}", "",
+                  "   Spectrum of the model's coherent sine record near the Nyquist frequency of the 500 kS/s "
+                  "range (a sample every 44 clock cycles) at the sample with the lowest SNDR, one-sided, in dB "
+                  "below a full-scale sine, against FFT bin. "
+                  f"Drawn from {run.path(plot['folder'] / 'model_sine_lp.csv')}.", ""]
+    else:
+        lines += ["No plot of the low-power spectrum: row sndr_lp has no figure in this run.", ""]
+    return lines
 
 
 def duration(seconds):
@@ -196,19 +311,15 @@ def datasheet_text(runs, pending, plots, drawn, ran=RAN_DEFAULT):
         "and \"extracted\" names a cell whose run folder holds its netlist extracted by Magic.",
         STATE_NOTE, ""]
     lines += list_table(["row", "kind", "limit", "worst figure", "at", "corners", "source", "state"],
-                        summary_rows(runs, pending))
+                        summary_rows(runs, pending, lambda row: not low_power(row)))
 
     lines += heading("Figures at every corner", "-")
     lines += ["A row whose figure is missing at a corner says \"not run\", or \"pending\" where the pending",
               "list holds it (its reason is under \"Open items\"). The run column is the run folder, from",
               "the root of the checkout that holds the run.", ""]
-    table = []
-    for run in runs:
-        for entry in run.entries:
-            table.append([entry.row.name if run.config.name == "reecap" else f"{entry.row.name} ({run.config.name})",
-                          entry.place, figure_text(entry), entry.row.limit_text(), entry.source,
-                          run_text(entry, run.commit["checkout"])])
-    lines += list_table(["row", "corner", "figure", "limit", "source", "run"], table, [16, 12, 26, 14, 14, 18])
+    lines += list_table(["row", "corner", "figure", "limit", "source", "run"],
+                        corner_rows(runs, lambda row: not low_power(row)), [16, 12, 26, 14, 14, 18])
+    lines += low_power_text(top, pending, plots, drawn)
 
     lines += heading("Curves", "=")
     captions = {
@@ -229,7 +340,8 @@ def datasheet_text(runs, pending, plots, drawn, ran=RAN_DEFAULT):
     }
     reasons = {"spectrum": "sndr", "linearity": "dnl_stretch", "agreement": "model_agreement",
                "wake": "wake_time"}
-    for key, filename in PLOTS.items():
+    for key in CURVES:
+        filename = PLOTS[key]
         if key in drawn:
             lines += [f".. figure:: {filename}", "", f"   {captions[key]} Drawn from {sources[key](plots[key])}.", ""]
         else:

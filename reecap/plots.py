@@ -20,6 +20,7 @@ PLOTS = {
     "linearity": "model_dnl_inl.png",
     "agreement": "model_agreement.png",
     "wake": "wake_transient.png",
+    "spectrum_lp": "model_spectrum_lp.png",
 }
 
 
@@ -97,18 +98,24 @@ def worst_figure(entries, names):
     return None, None
 
 
+def sine_record(out, row, figure, filename):
+    """Run folder, cycle count and codes of the model's sine record behind an SNDR figure."""
+    folder = run_folders(out, row, figure)[0]
+    cycles, codes = read_sine(folder / filename)
+    record = sndr_db(codes, cycles)
+    if abs(record - figure.value) > 0.1:
+        raise DatasheetError(
+            f"{folder / filename} gives {record:.2f} dB, values.csv {figure.value:.2f} dB at "
+            f"{figure.where}: the record is not the one of that figure")
+    return folder, cycles, codes
+
+
 def gather_plots(entries, out, config):
     """Everything each plot draws, read and checked before anything is written."""
     plots = {}
     row, figure = worst_figure(entries, ["sndr", "sndr_stretch"])
     if figure:
-        folder = run_folders(out, row, figure)[0]
-        cycles, codes = read_sine(folder / "model_sine.csv")
-        record = sndr_db(codes, cycles)
-        if abs(record - figure.value) > 0.1:
-            raise DatasheetError(
-                f"{folder / 'model_sine.csv'} gives {record:.2f} dB, values.csv {figure.value:.2f} dB at "
-                f"{figure.where}: the record is not the one of that figure")
+        folder, cycles, codes = sine_record(out, row, figure, "model_sine.csv")
         parameters = read_parameters(folder / "model_params.csv")
         plots["spectrum"] = dict(figure=figure, folder=folder, cycles=cycles, codes=codes,
                                  parameters=parameters)
@@ -137,6 +144,11 @@ def gather_plots(entries, out, config):
         except (RawError, ValueError) as error:
             raise DatasheetError(f"{path}: {error}") from None
         plots["wake"].update(figure=figure, folder=folder)
+    row, figure = worst_figure(entries, ["sndr_lp", "sndr_lp_stretch"])
+    if figure:
+        folder, cycles, codes = sine_record(out, row, figure, "model_sine_lp.csv")
+        plots["spectrum_lp"] = dict(figure=figure, folder=folder, cycles=cycles, codes=codes,
+                                    title="model at 500 kS/s")
     return plots
 
 
@@ -215,7 +227,8 @@ def draw_spectrum(plot, path, pyplot):
     axes.set_ylim(max(-160, dbfs[1:].min() - 5), 5)
     axes.set_xlabel(f"bin ({size} samples, signal at bin {plot['cycles']})")
     axes.set_ylabel("dBFS")
-    axes.set_title(f"model, {plot['figure'].where}: SNDR {plot['figure'].value:.2f} dB", fontsize=10)
+    axes.set_title(f"{plot.get('title', 'model')}, {plot['figure'].where}: SNDR {plot['figure'].value:.2f} dB",
+                   fontsize=10)
     axes.grid(linewidth=0.3)
     save(figure, path)
 
@@ -292,4 +305,4 @@ def draw_wake(plot, path, pyplot):
 
 
 DRAW = {"spectrum": draw_spectrum, "linearity": draw_linearity, "agreement": draw_agreement,
-        "wake": draw_wake}
+        "wake": draw_wake, "spectrum_lp": draw_spectrum}

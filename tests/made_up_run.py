@@ -283,9 +283,99 @@ def run(project, **options):
     return generate(project, project / "build" / "signoff", project / "doc", project / "README.md", **options)
 
 
-def table_lines(text, row):
-    """Cells of each line of the every-corner table that belongs to a row."""
-    part = text.split("Figures at every corner")[1].split("\nCurves")[0]
+def _lines_of(part, row):
     blocks = part.split("   * - ")[2:]
     return [[cell.strip() for cell in block.split("\n     - ")] for block in blocks
             if block.split("\n")[0].strip() == row]
+
+
+def table_lines(text, row):
+    """Cells of each line of the every-corner table that belongs to a row."""
+    return _lines_of(text.split("Figures at every corner")[1].split("\nLow-power range")[0], row)
+
+
+def low_power_part(text):
+    return text.split("\nLow-power range\n")[1].split("\nCurves")[0]
+
+
+def low_power_lines(text, row):
+    """Cells of the low-power summary's line and of each every-corner line that belong to a row."""
+    summary, corners = low_power_part(text).split("Each of its figures at every corner")
+    return _lines_of(summary, row), _lines_of(corners, row)
+
+
+LOW_POWER_ROWS = """
+[[spec]]
+name = "lp_codes"
+figure = "wake.lp_code_err_lsb"
+max = 2
+unit = "LSB"
+about = "lp codes"
+
+[[spec]]
+name = "mode_change"
+figure = "wake.mode_change_lsb"
+max = 2
+unit = "LSB"
+about = "mode change"
+
+[[spec]]
+name = "lp_power"
+figure = "lp.power_uw"
+max = 25
+corners = ["tt"]
+unit = "uW"
+about = "lp power"
+
+[[spec]]
+name = "sndr_lp"
+figure = "model.sndr_lp_db"
+min = 54
+samples = 2
+corners = ["tt", "ff_hot"]
+unit = "dB"
+about = "model sndr lp"
+
+[[spec]]
+name = "sndr_lp_stretch"
+figure = "model.sndr_lp_db"
+min = 58
+stretch = true
+samples = 2
+corners = ["tt", "ff_hot"]
+unit = "dB"
+"""
+
+LOW_POWER_STATES = [("lp codes", "met on the schematic"), ("mode change", "not measured"),
+                    ("lp power", "met on the schematic"), ("model sndr lp", "met on the schematic"),
+                    ("sndr_lp_stretch", "met on the schematic (stretch)")]
+
+LOW_POWER_LOG = "power_uw = 17.5\nvdd_power_uw = 12.25\nvref_power_uw = 5.25\n"
+
+
+def add_low_power(project, figures=True):
+    """The low-power rows, less lp_codes_tt and lp_wake, in the made-up run: lp_codes at tt alone,
+    mode_change pending, lp_power at tt with its parts in the bench's log, sndr_lp's records with
+    sample 1 at ff_hot the worst; with figures false, the rows and none of their figures."""
+    (project / "signoff" / "reecap.toml").write_text(OWN + LOW_POWER_ROWS)
+    (project / "signoff" / "pending").write_text(
+        PENDING + "reecap:spec:mode_change  the wake bench has no lp frame yet\n")
+    spec = project / "build" / "signoff" / "reecap" / "spec"
+    (spec / "table.md").write_text(table_md(STATES["reecap"] + LOW_POWER_STATES))
+    if not figures:
+        return {}
+    records = {("tt", 1): sine_codes(0.0003, 5), ("tt", 2): sine_codes(0.0, 6),
+               ("ff_hot", 1): sine_codes(0.003, 7), ("ff_hot", 2): sine_codes(0.001, 8)}
+    sndr = {key: sndr_db(codes, SINE_CYCLES) for key, codes in records.items()}
+    lines = ["lp_codes,tt,0.5,LSB,schematic", "lp_power,tt,17.5,uW,schematic"]
+    for name in ("sndr_lp", "sndr_lp_stretch"):
+        lines += [f"{name},{corner} sample {sample},{value:.6g},dB,schematic"
+                  for (corner, sample), value in sndr.items()]
+    with open(spec / "values.csv", "a") as values:
+        values.write("\n".join(lines) + "\n")
+    for (corner, sample), codes in records.items():
+        (spec / "model" / f"{corner}_sample_{sample}" / "model_sine_lp.csv").write_text(
+            f"cycles,{SINE_CYCLES}\n" + "".join(f"{n},{c}\n" for n, c in enumerate(codes)))
+    (spec / "lp" / "tt").mkdir(parents=True)
+    (spec / "lp" / "tt" / "command.log").write_text(LOW_POWER_LOG)
+    return sndr

@@ -3,7 +3,8 @@ import subprocess
 
 import pytest
 
-from made_up_run import git, made_up_project, run, table_lines
+from made_up_run import (LOW_POWER_LOG, add_low_power, git, low_power_lines, low_power_part, made_up_project,
+                         run, table_lines)
 from reecap.datasheet import RAN_DEFAULT, README_END, README_START, STATE_NOTE, generate, main
 from reecap.signoff_run import DatasheetError
 
@@ -214,3 +215,108 @@ def test_sample_count_differs_from_run_folders(project):
     path.write_text(path.read_text().replace("sigma of 3 samples", "sigma of 4 samples"))
     with pytest.raises(DatasheetError, match="3 run folders"):
         run(project)
+
+
+# the low-power range
+
+def test_pins_name_lp(project):
+    run(project)
+    text = (project / "doc" / "datasheet.rst").read_text()
+    pins = text.split("\nPins\n")[1].split("\nOperating conditions\n")[0]
+    assert ("   * - LP\n     - in\n     - high selects the 500 kS/s low-power range, taken at the start of a "
+            "frame through two flip-flops; the first frame that starts three or more clock edges after a "
+            "change runs in the new range\n") in pins
+    assert pins.index("   * - PD\n") < pins.index("   * - LP\n") < pins.index("   * - DOUT[9:0]\n")
+
+
+def test_low_power_section_of_a_run_without_its_rows(project):
+    assert run(project) == ["spectrum", "linearity", "agreement", "wake"]
+    text = (project / "doc" / "datasheet.rst").read_text()
+    part = low_power_part(text)
+    assert ("Rows of the range not in the configuration of this run: lp_codes (wake.lp_code_err_lsb), "
+            "mode_change (wake.mode_change_lsb), lp_codes_tt (lp.code_err_lsb), lp_power (lp.power_uw), "
+            "lp_wake (lp.t_wake_ns), sndr_lp (model.sndr_lp_db), sndr_lp_stretch (model.sndr_lp_db).") in part
+    assert "No plot of the low-power spectrum: row sndr_lp has no figure in this run." in part
+    assert ".. list-table::" not in part
+    assert text.index("Figures at every corner") < text.index("\nLow-power range\n") < text.index("\nCurves\n")
+
+
+def test_low_power_rows_in_their_own_section(project):
+    sndr = add_low_power(project)
+    assert run(project) == ["spectrum", "linearity", "agreement", "wake", "spectrum_lp"]
+    text = (project / "doc" / "datasheet.rst").read_text()
+    performance = text.split("\nPerformance\n")[1].split("\nLow-power range\n")[0]
+    for name in ("lp_codes", "mode_change", "lp_power", "sndr_lp", "sndr_lp_stretch"):
+        assert f"* - {name}\n" not in performance
+        assert table_lines(text, name) == []
+
+    summary, corners = low_power_lines(text, "lp_codes")
+    assert summary == [["lp_codes", "wake.lp_code_err_lsb", "own", "at most 2 LSB", "0.5 LSB", "tt",
+                        "tt, ff_hot", "schematic, comp_core extracted", "met on the schematic"]]
+    assert [line[1:3] for line in corners] == [["tt", "0.5 LSB"], ["ff_hot", "not run"]]
+    assert corners[0][5] == "build/signoff/reecap/spec/wake/tt"
+
+    summary, corners = low_power_lines(text, "mode_change")
+    assert summary[0][4] == "pending: the wake bench has no lp frame yet"
+    assert summary[0][8] == "not measured, pending"
+    assert [line[2] for line in corners] == ["pending", "pending"]
+
+    summary, corners = low_power_lines(text, "lp_power")
+    assert summary[0][1:5] == ["lp.power_uw", "own", "at most 25 uW", "17.5 uW"]
+    assert corners[0][5] == "build/signoff/reecap/spec/lp/tt"
+
+    worst = min(sndr.values())
+    summary, corners = low_power_lines(text, "sndr_lp")
+    assert summary[0][1] == "model.sndr_lp_db" and summary[0][5] == "ff_hot sample 1"
+    assert summary[0][4] == f"{worst:.5g} dB"
+    assert [line[1] for line in corners] == ["tt", "ff_hot"]
+    assert corners[1][5] == "build/signoff/reecap/spec/model/ff_hot_sample_1..2"
+    assert low_power_lines(text, "sndr_lp_stretch")[0][0][2:4] == ["stretch", "at least 58 dB"]
+
+    part = low_power_part(text)
+    assert ("lp_power at tt: lp prints the power's parts apart, VDD 12.25 µW "
+            "(build/signoff/reecap/spec/lp/tt/command.log) and VREF 5.25 µW "
+            "(build/signoff/reecap/spec/lp/tt/command.log).") in part
+    assert ("Rows of the range not in the configuration of this run: lp_codes_tt (lp.code_err_lsb), "
+            "lp_wake (lp.t_wake_ns).") in part
+
+    readme = (project / "README.md").read_text()
+    assert "| lp_power | own | at most 25 uW | 17.5 uW | tt | tt | schematic | met on the schematic |" in readme
+    assert "| mode_change | own | at most 2 LSB | pending: the wake bench has no lp frame yet |" in readme
+
+
+def test_low_power_rows_without_figures_show_as_missing(project):
+    add_low_power(project, figures=False)
+    assert run(project) == ["spectrum", "linearity", "agreement", "wake"]
+    text = (project / "doc" / "datasheet.rst").read_text()
+    assert low_power_lines(text, "lp_codes")[0][0][4] == "not run"
+    assert [line[2] for line in low_power_lines(text, "sndr_lp")[1]] == ["not run", "not run"]
+    assert [line[2] for line in low_power_lines(text, "mode_change")[1]] == ["pending", "pending"]
+    part = low_power_part(text)
+    assert "power's parts" not in part
+    assert "No plot of the low-power spectrum: row sndr_lp has no figure in this run." in part
+    assert "| sndr_lp | own | at least 54 dB | not run |" in (project / "README.md").read_text()
+
+
+def test_power_parts_not_printed_show_as_missing(project):
+    add_low_power(project)
+    log = project / "build/signoff/reecap/spec/lp/tt/command.log"
+    log.write_text(LOW_POWER_LOG.replace("vref_power_uw = 5.25\n", ""))
+    run(project)
+    part = low_power_part((project / "doc" / "datasheet.rst").read_text())
+    assert ("VDD 12.25 µW (build/signoff/reecap/spec/lp/tt/command.log) and VREF missing (vref_power_uw is "
+            "not printed in command.log, run.log of build/signoff/reecap/spec/lp/tt).") in part
+
+
+@pytest.mark.parametrize("log, message", [
+    (LOW_POWER_LOG + "vdd_power_uw = 13\n", "vdd_power_uw printed 2 times with different values"),
+    (LOW_POWER_LOG + "vdd_power_uw = 13 from= 1e-06 to= 2e-06\n", "vdd_power_uw printed 2 times"),
+    (LOW_POWER_LOG.replace("12.25", "lots"), "vdd_power_uw = 'lots' is not a number"),
+])
+def test_garbled_power_parts_fail(project, log, message):
+    add_low_power(project)
+    (project / "build/signoff/reecap/spec/lp/tt/command.log").write_text(log)
+    with pytest.raises(DatasheetError, match=message):
+        run(project)
+    assert not (project / "doc" / "datasheet.rst").exists()
+

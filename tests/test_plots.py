@@ -1,6 +1,6 @@
 import pytest
 
-from made_up_run import made_up_project, run, table_lines
+from made_up_run import add_low_power, made_up_project, run, table_lines
 from reecap.plots import worst_figure
 from reecap.signoff_run import DatasheetError, Entry, Figure, Row, parse_where
 
@@ -115,3 +115,35 @@ def test_wake_raw_without_vcm_fails(project):
     with pytest.raises(DatasheetError, match="xadc.xcore.vcm"):
         run(project)
     assert not (project / "doc" / "model_spectrum.png").exists()
+
+
+def test_low_power_spectrum_of_the_worst_sample(project):
+    add_low_power(project)
+    (project / "doc" / "model_spectrum_lp.png").write_bytes(b"stale")
+    assert "spectrum_lp" in run(project)
+    text = (project / "doc" / "datasheet.rst").read_text()
+    assert ".. figure:: model_spectrum_lp.png" in text
+    assert "Drawn from build/signoff/reecap/spec/model/ff_hot_sample_1/model_sine_lp.csv." in text
+    assert 5_000 < (project / "doc" / "model_spectrum_lp.png").stat().st_size < 60_000
+
+
+def test_stale_low_power_spectrum_is_removed(project):
+    (project / "doc" / "model_spectrum_lp.png").write_bytes(b"stale")
+    run(project)
+    assert not (project / "doc" / "model_spectrum_lp.png").exists()
+
+
+def test_missing_low_power_record_fails(project):
+    add_low_power(project)
+    (project / "build/signoff/reecap/spec/model/ff_hot_sample_1/model_sine_lp.csv").unlink()
+    with pytest.raises(DatasheetError, match="ff_hot_sample_1/model_sine_lp.csv is missing"):
+        run(project)
+
+
+def test_low_power_record_of_another_sample_fails(project):
+    add_low_power(project)
+    model = project / "build/signoff/reecap/spec/model"
+    (model / "ff_hot_sample_1/model_sine_lp.csv").write_text((model / "tt_sample_2/model_sine_lp.csv").read_text())
+    with pytest.raises(DatasheetError, match="model_sine_lp.csv gives .* not the one of that figure"):
+        run(project)
+
