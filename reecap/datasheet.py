@@ -125,8 +125,8 @@ CONDITIONS = [
 
 CONDITIONS_NOTE = """\
 In the testbenches VREF comes through 200 Ω, each input through 100 Ω from a source at 0.5 V common mode,
-IBIAS from its own source, and CLK with 100 ps edges. Power excludes the controller and the bias
-current; offset is taken before trim, since the macro has no trim."""
+IBIAS from its own source, and CLK, PD and LP with 50 ps edges in the whole-converter benches
+(100 ps in the stress bench). Power excludes the controller and the bias current; offset is taken before trim, since the macro has no trim."""
 
 
 def list_table(header, rows, widths=None):
