@@ -8,7 +8,11 @@ from reecap.codes import sar_code
 CHECKS = (
     "unknown_output", "pd_clear", "complement", "dout_hold",
     "drdy_width", "sequence", "first_drdy", "drdy_count",
+    "bias_off", "bias_exclusive", "range", "idle_hold",
 )
+
+# a conversion's range: the wake frame and normal frames, or low-power frames
+RANGES = (0, 1)
 
 
 class BenchError(ValueError):
@@ -16,7 +20,7 @@ class BenchError(ValueError):
 
 
 def parse(text):
-    """Conversions (input, code, cycles since release) and check counts of one bench output."""
+    """Conversions (input, code, cycles since release, range) and check counts of one bench output."""
     lines = text.splitlines()
     if not lines or lines[0].strip() != "rtl_bench sar_ctrl":
         raise BenchError("missing bench header line")
@@ -30,13 +34,17 @@ def parse(text):
         if end is not None:
             raise BenchError(f"line {number}: text after the end line")
         try:
-            if parts[0] == "conv" and len(parts) == 5:
+            if parts[0] == "conv" and len(parts) == 6:
                 vdiff = float(parts[1])
                 code = int(parts[2])
                 cycles = float(parts[3])
+                int(parts[4])
+                span = int(parts[5])
                 if not (math.isfinite(vdiff) and math.isfinite(cycles)):
                     raise ValueError("non-finite value")
-                conversions.append((vdiff, code, cycles))
+                if span not in RANGES:
+                    raise ValueError("unknown range")
+                conversions.append((vdiff, code, cycles, span))
             elif parts[0] == "check" and len(parts) == 4:
                 evaluated, failed = int(parts[2]), int(parts[3])
                 if parts[1] in checks or not 0 <= failed <= evaluated:
@@ -63,14 +71,17 @@ def parse(text):
 
 
 def judge(conversions, checks):
-    """Failure counts: wrong codes, failed pin checks, and checks that never ran."""
-    inputs = [vdiff for vdiff, _, _ in conversions]
+    """Failure counts: wrong codes, failed pin checks, checks that never ran, ranges never converted."""
+    inputs = [vdiff for vdiff, _, _, _ in conversions]
     expected = sar_code(inputs)
-    wrong = sum(int(code != want) for (_, code, _), want in zip(conversions, expected))
+    wrong = sum(int(code != want) for (_, code, _, _), want in zip(conversions, expected))
     pin = sum(failed for _, failed in checks.values())
     idle = sum(1 for evaluated, _ in checks.values() if evaluated == 0)
+    counts = {span: sum(1 for *_, got in conversions if got == span) for span in RANGES}
+    unconverted = sum(1 for count in counts.values() if count == 0)
     return {"code_errors": wrong, "pin_failures": pin, "idle_checks": idle,
-            "failures": wrong + pin + idle}
+            "unconverted_ranges": unconverted, "lp_conversions": counts[1],
+            "failures": wrong + pin + idle + unconverted}
 
 
 def main(argv=None):
@@ -89,8 +100,11 @@ def main(argv=None):
     for name, (evaluated, failed) in checks.items():
         if failed or not evaluated:
             print(f"rtl_bench: check {name}: {failed} of {evaluated} failed", file=sys.stderr)
+    if result["unconverted_ranges"]:
+        print("rtl_bench: a range without conversions", file=sys.stderr)
     print(f"failures = {result['failures']}")
     print(f"conversions = {len(conversions)}")
+    print(f"lp_conversions = {result['lp_conversions']}")
     print(f"code_errors = {result['code_errors']}")
     print(f"pin_failures = {result['pin_failures']}")
     print(f"pin_checks = {sum(evaluated for evaluated, _ in checks.values())}")

@@ -90,8 +90,8 @@ def test_bench_that_cannot_run_fails(tmp_path):
 
 
 GOOD = """rtl_bench sar_ctrl
-conv 5.00000000000000000e-01 767 17.000 1
-conv -2.50000000000000000e-01 383 28.000 2
+conv 5.00000000000000000e-01 767 17.000 1 0
+conv -2.50000000000000000e-01 383 28.000 2 1
 check unknown_output 10 0
 check pd_clear 3 0
 check complement 10 0
@@ -100,6 +100,10 @@ check drdy_width 2 0
 check sequence 10 0
 check first_drdy 1 0
 check drdy_count 2 0
+check bias_off 10 0
+check bias_exclusive 4 0
+check range 1 0
+check idle_hold 3 0
 end 2
 """
 
@@ -127,6 +131,21 @@ def test_judge_known_answers(tmp_path, capsys):
     assert "failures = 1" in capsys.readouterr().out
 
 
+def test_judge_counts_each_range(tmp_path, capsys):
+    assert _judge(tmp_path, GOOD) == 0
+    assert "lp_conversions = 1" in capsys.readouterr().out
+    normal_only = GOOD.replace(" 28.000 2 1", " 28.000 2 0")
+    assert _judge(tmp_path, normal_only) == 0
+    output = capsys.readouterr().out
+    assert "failures = 1" in output and "lp_conversions = 0" in output
+    lp_only = GOOD.replace(" 17.000 1 0", " 17.000 1 1")
+    assert _judge(tmp_path, lp_only) == 0
+    assert "failures = 1" in capsys.readouterr().out
+    wrong_lp_code = GOOD.replace(" 383 ", " 384 ")
+    assert _judge(tmp_path, wrong_lp_code) == 0
+    assert "failures = 1" in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("text", [
     "",
     GOOD.replace("rtl_bench sar_ctrl\n", ""),
@@ -136,9 +155,14 @@ def test_judge_known_answers(tmp_path, capsys):
     GOOD.replace("check pd_clear 3 0", "check pd_clear 3 4"),
     GOOD.replace(" 767 ", " 7x7 "),
     GOOD.replace("5.00000000000000000e-01", "nan"),
-    GOOD + "conv 0.1 560 40.0 3\n",
-    GOOD.replace("conv 5.00000000000000000e-01 767 17.000 1\n", "garbage\n"),
-    "rtl_bench sar_ctrl\n" + "\n".join(GOOD.splitlines()[3:11]) + "\nend 0\n",
+    GOOD + "conv 0.1 560 40.0 3 0\n",
+    GOOD.replace("conv 5.00000000000000000e-01 767 17.000 1 0\n", "garbage\n"),
+    "rtl_bench sar_ctrl\n" + "\n".join(GOOD.splitlines()[3:15]) + "\nend 0\n",
+    GOOD.replace(" 17.000 1 0", " 17.000 1"),
+    GOOD.replace(" 17.000 1 0", " 17.000 1 2"),
+    GOOD.replace(" 17.000 1 0", " 17.000 1 x"),
+    GOOD.replace(" 17.000 1 0", " 17.000 1 0 0"),
+    GOOD.replace("check bias_off 10 0\n", ""),
 ])
 def test_judge_rejects_garbled_output(tmp_path, text):
     assert _judge(tmp_path, text) != 0
