@@ -20,7 +20,7 @@ set_load 0.01 [all_outputs]
 set_max_fanout 8 [current_design]
 
 set outside [at_mean_arrival clk]
-set analog_outputs [get_ports {trk cmp_en pd_a wake b[*] bn[*]}]
+set analog_outputs [get_ports {trk cmp_en pd_a wake bias_off b[*] bn[*]}]
 set chip_outputs [get_ports {dout[*] drdy}]
 
 # comp: the falling edge starts the comparator through phase_gen's clkc gates (1 ns),
@@ -36,6 +36,10 @@ set_input_delay {*}$outside -clock_fall -min 0.2 [get_ports comp]
 set_input_delay {*}$outside -max [expr {0.3 * $clk_period}] [get_ports pd]
 set_input_delay {*}$outside -min 0.0 [get_ports pd]
 
+# lp: the chip's pin into two flip-flops of its own, any time; budgeted as pd
+set_input_delay {*}$outside -max [expr {0.3 * $clk_period}] [get_ports lp]
+set_input_delay {*}$outside -min 0.0 [get_ports lp]
+
 # dout, drdy: registers of the chip's 22 MHz domain on the next rising edge,
 # their setup and the wire across the chip within 30% of the period
 set_output_delay {*}$outside -max [expr {0.3 * $clk_period}] $chip_outputs
@@ -43,6 +47,7 @@ set_output_delay {*}$outside -min 0.0 $chip_outputs
 
 # to the analog part: phase_gen and the dac drivers act at the falling edge;
 # the dac settles in what is left of the high phase once the outputs are at
-# the pins, which may take at most 5 ns from the rising edge
+# the pins, which may take at most 5 ns from the rising edge; bias_off, to
+# bias_cell, is held to the same budget
 set_output_delay {*}$outside -clock_fall -max [expr {$half_period - 5.0}] $analog_outputs
 set_output_delay {*}$outside -clock_fall -min 0.0 $analog_outputs
