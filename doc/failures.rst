@@ -531,3 +531,20 @@ warning "XSPICE time is behind vtime" no longer appears (20 times with 100 ps ed
 codes at tt are those of the 100 ps deck at both tolerances. At 1e-4 two steps still fell to 16 and
 28 fs, 56 and 59 ps into an edge where the outputs change, so the margin is wider but not without
 limit. tran and wake keep their 100 ps edges, and with them the same hazard.
+
+RTL bench waited hours of simulated time for a change of LP
+-----------------------------------------------------------
+The first RTL bench with LP scheduled each change of LP as a frame's start time plus a signed
+offset in picoseconds. Verilog made the sum unsigned, as a ``time`` is, so an offset of -22727 ps
+was zero-extended to 4.29 ms and every change came about 4.3 ms late: vvp ran for ten minutes
+and 466,974 conversions before it was stopped. The bench now does its time arithmetic in
+``longint`` and finishes in about 5 s (``make rtl-bench``).
+
+LP and bias_off untimed by the flow
+-----------------------------------
+The controller's new ports came without constraints: OpenSTA's ``check_setup
+-unconstrained_endpoints`` on the routed netlist listed bias_off and lp_sync[0]'s D input, and the
+flow's slack rows could not see them. lp now has pd's input budget (it also goes straight into two
+flip-flops of its own) and bias_off is one of the outputs to the analog part, at most 5 ns after
+the rising edge. The next ``make flow`` left no endpoint unconstrained (setup 30.05 ns from lp,
+4.26 ns to bias_off, at the slow corner).
