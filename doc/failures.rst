@@ -547,4 +547,4 @@ The controller's new ports came without constraints: OpenSTA's ``check_setup
 flow's slack rows could not see them. lp now has pd's input budget (it also goes straight into two
 flip-flops of its own) and bias_off is one of the outputs to the analog part, at most 5 ns after
 the rising edge. The next ``make flow`` left no endpoint unconstrained (setup 30.05 ns from lp,
-4.26 ns to bias_off, at the slow corner).
+4.26 ns to bias_off, the worse of the slow and fast corners in OpenSTA on the routed netlist).
