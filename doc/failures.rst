@@ -544,7 +544,7 @@ LP and bias_off untimed by the flow
 -----------------------------------
 The controller's new ports came without constraints: OpenSTA's ``check_setup
 -unconstrained_endpoints`` on the routed netlist listed bias_off and lp_sync[0]'s D input, and the
-flow's slack rows could not see them. lp now has pd's input budget (it also goes straight into two
-flip-flops of its own) and bias_off is one of the outputs to the analog part, at most 5 ns after
+flow's slack rows could not see them. lp, which goes straight into two flip-flops of its own, now
+has pd's input budget, and bias_off is one of the outputs to the analog part, at most 5 ns after
 the rising edge. The next ``make flow`` left no endpoint unconstrained (setup 30.05 ns from lp,
 4.26 ns to bias_off, the worse of the slow and fast corners in OpenSTA on the routed netlist).
