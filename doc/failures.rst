@@ -531,3 +531,42 @@ warning "XSPICE time is behind vtime" no longer appears (20 times with 100 ps ed
 codes at tt are those of the 100 ps deck at both tolerances. At 1e-4 two steps still fell to 16 and
 28 fs, 56 and 59 ps into an edge where the outputs change, so the margin is wider but not without
 limit. tran and wake keep their 100 ps edges, and with them the same hazard.
+
+Low-power VCM pulled by leakage at ff_hot
+-----------------------------------------
+vcm_gen's first low-power leg, a divider of 2.5 µA with an output switch to VCM, settled 1.25 %
+under the main divider's VCM at ff_hot (an operating point of vcm_gen alone at each corner). Its
+output resistance is 110k, so every nanoampere into or out of VCM moves it 0.1 mV, and at 125 °C
+the switches off beside VCM leak tens of nanoamperes: the fast leg's 8 µm footer 49 nA out and its
+header 23 nA in, the off divider's output switch 45 nA (0.5 µm long: sg13_lv's NMOS leaks more when
+long, 3.5 nA/µm at 0.13 µm against 28 at 0.5 µm, at VDS 0.44 V). Each off switch beside VCM is now
+a pair in series whose middle is held at the far rail while it is off, so that the device on
+VCM's side stands at a gate-source voltage of -VCM or VDD - VCM; the power-down clamp is stacked.
+The first holders, single 0.3 µm devices, themselves leaked 5 nA into the running divider's output
+(0.074 % at ff_hot); they are now long and stacked. What remains is the fast header's drain
+junction, 1 to 2 nA into VCM at 125 °C: vcm_lp_match is at most 0.030 % at the corners of CI
+and 0.025 % at the crossings. The added control logic first raised vcm_gen's power-down current
+at ff_hot from 56 to 119 nA; its PMOS are now 0.5 µm long and the dividers' headers six and three
+deep, 63 nA (signoff sim bias_vcm, four corners).
+
+VCM moved 4 mV at a change of LP
+--------------------------------
+With one divider for each range, each behind its own output switch, raising LP moved VCM by
+4.2 mV at tt and 5.1 mV at ff_hot (bias_vcm, vcm_lp_kick_mv): the low-power divider, off until
+then, charged the capacitance of its nine resistor units from VCM through its switch before its
+header had charged it. Closing that switch about 30 ns late through a long-channel inverter left
+2.9 mV, and the inverter's gate capacitance kicked the switch's gate to 1.6 V. The topology changed
+instead: the low-power divider now runs whenever the block is awake and stays on VCM, and a second
+divider of twice its current joins it while LP is low, both scaled copies of the former divider.
+A change of LP now moves VCM 0.29 to 0.75 mV when LP rises and 0.91 to 0.98 mV when it falls at the
+corners of CI (0.41 to 1.34 mV at the crossings).
+
+Bias start-up read from a spike at the release
+----------------------------------------------
+bias_up took the first crossing of 95 % of the settled current after power-down release, and at
+tt, ss_hot and ff_hot that crossing was a spike of the release edge 0.1 to 0.2 ns after it
+(0.13 to 0.17 ns in the results), while the current entered its band about 6 ns after the
+release at tt. The bench now takes the first time point after the last one outside the 5 % band,
+and bias_restart the same after OFF's fall. The bench's diode now also carries the gate
+capacitance of the comparator's two tail devices, which the bias cell charges at each start:
+bias_up is 10.1 to 12.1 ns at the corners of CI, bias_restart 9.8 to 12.1 ns.
