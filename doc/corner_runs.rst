@@ -177,6 +177,117 @@ missed at ss_cold (1.11 %) and ss_hot (1.07 %), where the divider's header drop 
 now 1.1 % longer: the settled error is within 0.4 % and the error at release within 0.5 % at the
 four corners of CI and the four crossings.
 
+Bias cell and VCM with the low-power divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias_vcm bench of commit 37a2892 (bias_cell's OFF port, vcm_gen's low-power divider) was run at
+the four corners of CI (``signoff sim signoff/reecap.toml bias_vcm --corner tt,ss_cold,ss_hot,ff_hot
+-j 2``) and at the crossings (``signoff sim sweeps/crossings.toml bias_vcm --corner
+ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs -j 2``). Every row holds at all eight. The low-power
+divider's output resistance and its time constant with the 4.8 pF decoupling are printed without a
+row; they set how fast VCM recovers between tracks in the low-power range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ss_cold_high
+     - ff_hot_low
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - ibc_restart_ns (bias_restart, at most 45.45 ns)
+     - 9.77
+     - 11.64
+     - 12.07
+     - 10.88
+     - 8.88
+     - 11.02
+     - 11.80
+     - 8.27
+   * - ibc_up_ns (bias_up, at most 100 ns)
+     - 10.10
+     - 11.77
+     - 12.12
+     - 10.81
+     - 9.64
+     - 11.66
+     - 12.35
+     - 9.15
+   * - vcm_lp_err_pct (vcm_lp_ratio, -1 to 1 %)
+     - 0.128
+     - 0.036
+     - -0.012
+     - 0.232
+     - 0.214
+     - 0.108
+     - -0.198
+     - 0.371
+   * - vcm_lp_match_pct (vcm_lp_match, at most 0.1 %)
+     - 0.0005
+     - 0.0015
+     - 0.0295
+     - 0.0085
+     - 0.0002
+     - 0.0062
+     - 0.0254
+     - 0.0004
+   * - i_pd_vcm_na (vcm_pd_current, at most 100 nA)
+     - 0.231
+     - 0.0125
+     - 5.10
+     - 62.92
+     - 0.028
+     - 58.10
+     - 5.10
+     - 0.296
+   * - i_vcm_lp_ua (no row)
+     - 2.472
+     - 2.038
+     - 1.994
+     - 3.353
+     - 2.496
+     - 2.758
+     - 2.428
+     - 2.502
+   * - vcm_lp_tau_ns (no row)
+     - 528
+     - 630
+     - 649
+     - 437
+     - 629
+     - 438
+     - 439
+     - 628
+   * - vcm_lp_kick_mv, VCM's move as LP rises (no row)
+     - 0.47
+     - 0.29
+     - 0.34
+     - 0.75
+     - 0.44
+     - 0.54
+     - 0.41
+     - 0.55
+   * - vcm_main_kick_mv, VCM's move as LP falls (no row)
+     - 0.96
+     - 0.91
+     - 0.98
+     - 0.95
+     - 0.87
+     - 0.97
+     - 1.34
+     - 0.66
+
+bias_up now reads the last exit from the 5 % band; the first crossing of 95 %, which the bench took
+before, caught a spike 0.1 to 0.2 ns after the release and gave 0.13 to 0.17 ns (design failure
+notes). At ff_hot, i_vcm_lp_ua includes about 0.34 µA of holder and leakage current. The power-down
+current of vcm_gen with LP high is not a bench figure, since the state does not settle in a short
+power-down at cold; operating points in a deck outside the project gave at most 61 nA at ff_hot and
+0.21 nA at tt.
+
 Comparator offset at the slow-cold and fast-hot corners
 -------------------------------------------------------
 

@@ -14,14 +14,16 @@ latched comparator and a SystemVerilog SAR controller that runs inside ngspice t
  VINN ──[bootstrap N]── gate ──▶ [cdac_half N] ── top_n ──┘      ▲ clkc  ▲ ibc         │
                                    ▲ pg/ng (11)                  │       │             │
                              [dac_driver x22]      [phase_gen]───┘  [bias_cell] ◀── IBIAS
-                                   ▲               [vcm_gen] ──▶ VCM (top plates)     │
- CLK, PD ──▶ sar_ctrl (d_cosim) ── trk, cmp_en, pd_a, wake, b[9:0], bn[9:0] ◀── comp ─┘
+                                   ▲     LP ──▶ [vcm_gen] ──▶ VCM (top plates)     │
+ CLK, PD, LP ──▶ sar_ctrl (d_cosim) ── trk, cmp_en, pd_a, wake, bias_off, b, bn ◀── comp ─┘
                     └──▶ DOUT[9:0], DRDY
 ```
 
 The top plates are held at VCM (one third of VDD) while the bottom plates track the inputs. A
 conversion takes 11 cycles of the 22 MHz clock: one to track and ten bit trials, MSB first. The
-comparator's plus input is top_n, so a high decision keeps the bit under trial.
+comparator's plus input is top_n, so a high decision keeps the bit under trial. With LP high the
+frame adds 33 idle cycles after the LSB, in which the comparator's bias is off and VCM runs on a
+2.5 µA divider: 500 kS/s.
 
 ## Results
 
@@ -129,7 +131,7 @@ measurement's added checks and comments since 7c2e69b), alone on the 8 cores, to
 
 | target | what it runs |
 |---|---|
-| `make tran`, `make wake`, `make stress`, `make bias_vcm` | one bench at `CORNER` (tt by default); tran into `build/tran`, the others into `build/signoff/reecap`, which they empty first |
+| `make tran`, `make wake`, `make lp`, `make stress`, `make bias_vcm` | one bench at `CORNER` (tt by default); tran into `build/tran`, the others into `build/signoff/reecap`, which they empty first; lp runs in CI at tt alone |
 | `make comp` | decision time and the 40 offset samples at `CORNER` |
 | `make gds` | draws `build/layout/comp_core.gds` |
 | `make layout` | draws, extracts, runs comp on the extracted core at tt, measures LU.b and the wide-line spacing, redraws `doc/comp_core_layout.png` |
