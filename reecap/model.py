@@ -12,6 +12,7 @@ import subprocess
 import sys
 import tempfile
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -74,7 +75,7 @@ def block_parameters(work, header, netlist):
 
     ngspice needs the kit's OSDI models, which signoff's start-up file loads: a command bench gets
     it through SPICE_USERINIT_DIR; elsewhere, point that variable at a signoff run's spice folder.
-    The decks run one after the other, about 35 s in all on one core.
+    The decks run in three groups side by side, about 13 s; 30 s of CPU time in all.
     """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -85,11 +86,21 @@ def block_parameters(work, header, netlist):
     corner = corner_of(header)
     parameters = {"vref_source": corner["vref"], "r_ref": blocks.VREF_RESISTOR,
                   "temperature": corner["temp"] + 273.15}
-    parameters.update(blocks.arrays(work, header, netlist))
-    parameters.update(blocks.tracking(work, header, netlist))
-    parameters.update(blocks.reference(work, header, netlist, corner["vdd"]))
-    parameters.update(blocks.comparator(work, header, netlist))
-    parameters.update(blocks.kick(work, header, netlist, corner["vdd"]))
+
+    # three groups side by side, each deck of its own files: the offset search is the longest
+    # deck, and a fault reruns this bench at every corner and sample one run after another
+    def passives():
+        found = blocks.arrays(work, header, netlist)
+        found.update(blocks.tracking(work, header, netlist))
+        found.update(blocks.reference(work, header, netlist, corner["vdd"]))
+        return found
+
+    groups = (passives, lambda: blocks.comparator(work, header, netlist),
+              lambda: blocks.kick(work, header, netlist, corner["vdd"]))
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        running = [pool.submit(group) for group in groups]
+        for job in running:
+            parameters.update(job.result())
     return parameters
 
 
