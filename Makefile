@@ -20,7 +20,7 @@ include rtl/rtl.mk
 TRAN_OUT ?= build/tran
 
 tran: cosim gds model
-	@echo "make tran: the whole converter on transistors at $(CORNER), then the model; about 17 minutes a corner on one core, printing nothing until the corner ends"
+	@echo "make tran: the whole converter on transistors at $(CORNER), then the model; about 13 minutes a corner on one core, printing nothing until the corner ends"
 	$(SIGNOFF) sim $(CONFIG) tran --corner $(CORNER) --out $(TRAN_OUT); status=$$?; \
 	    $(PYTHON) -m reecap.tran_report $(TRAN_OUT) || status=1; exit $$status
 

@@ -1,4 +1,4 @@
-reecap tran: eight dc inputs across +-0.9 v differential, two frames each
+reecap tran: eight dc inputs across +-0.9 v differential, two frames after the two largest steps
 
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/adc_core.sp
@@ -8,7 +8,7 @@ reecap tran: eight dc inputs across +-0.9 v differential, two frames each
 
 .param tclk = {1/22e6}
 .param trel = {3*tclk + 1n}
-.param tstop = {trel + 187*tclk}
+.param tstop = {trel + 121*tclk}
 
 * inputs alternate in sign so that every new level is a large step
 .param vd0 = -0.9        vd1 = 0.9
@@ -16,15 +16,17 @@ reecap tran: eight dc inputs across +-0.9 v differential, two frames each
 .param vd4 = -0.385714   vd5 = 0.385714
 .param vd6 = -0.128571   vd7 = 0.128571
 
-* a level changes in the middle of the bit trials that precede its first frame:
-* the first sampling edge is the 8th rising edge after the release, then one each 11
-.param tc1 = {trel + 24.5*tclk}
+* a level changes in the middle of the bit trials that precede its first frame: the first
+* sampling edge is the 8th rising edge after the release, then one each 11. The wake frame converts
+* -0.9 V; +0.9 V and -0.642857 V, the two largest steps, are converted twice, so that the first
+* code after each step can be set against the second; every other level once
+.param tc1 = {trel + 13.5*tclk}
 .param tc2 = {tc1 + 22*tclk}
 .param tc3 = {tc2 + 22*tclk}
-.param tc4 = {tc3 + 22*tclk}
-.param tc5 = {tc4 + 22*tclk}
-.param tc6 = {tc5 + 22*tclk}
-.param tc7 = {tc6 + 22*tclk}
+.param tc4 = {tc3 + 11*tclk}
+.param tc5 = {tc4 + 11*tclk}
+.param tc6 = {tc5 + 11*tclk}
+.param tc7 = {tc6 + 11*tclk}
 
 * supplies
 vdd vdd 0 {vdd}

@@ -5,8 +5,10 @@ The plan was reviewed before any circuit existed, by reading the specification, 
 kit's model files. A second round, after the first build, read the plan's section on the model, the
 layout and the flow against the specification and the locked limits. A third round (R17 to R23) read
 the plan's next steps: every device within the supply, the low-power range and the drawn arrays;
-its findings on the later steps are listed with the test that is to cover them, not yet built. Each case below held for the
-design it was found on, except R16. The table gives the failing case, its severity, the fix taken
+its findings on the drawn arrays are listed with the test that is to cover them, not yet built. Each case below held for the
+design it was found on, except R16. A fourth round (R24 to R28) read the plan's step on device stress
+against the low-power range and the drawn arrays; R27 is built with the low-power range, the others are
+not yet built. The table gives the failing case, its severity, the fix taken
 and the bench or test that covers it, and its state with the run that gave the figure. B1 to B6
 were found while building and running the design, not by the review.
 
@@ -147,8 +149,11 @@ were found while building and running the design, not by the review.
      - The low-power frame keeps the one-cycle track and idles after the LSB, so the sampling edge
        is the one signed off.
      - stress (own row gate_overdrive, at the four corners of CI; the crossings by make crossings);
-       lp_codes (not yet built: the low-power range is the next step)
-     - open: gate_overdrive is a row now, met at the four corners of CI (22.7 mV at ff_hot) and at the four crossings (23.1 mV at ff_hot_low), from signoff sim on the circuits of attempt 11 in the failure notes; the low-power frame is not yet built
+       wake (own rows lp_codes and mode_change, one low-power frame at every corner); lp (own row
+       lp_codes_tt)
+     - met: the low-power frame keeps the one-cycle track; gate_overdrive 22.7 mV at ff_hot and
+       23.1 mV at ff_hot_low (signoff sim on the circuits of attempt 11 in the failure notes);
+       lp_codes and mode_change 0 LSB at the four corners, lp_codes_tt 0 LSB ({CI})
    * - R18
      - A break-before-make of 0.3 ns at ss_hot undoes the late ground close that keeps the top
        plates over VSS at each bit step (R13); a faster close dipped ff_hot to -0.33 V and moved the
@@ -166,8 +171,13 @@ were found while building and running the design, not by the review.
      - serious
      - A divider leg of about 2.5 uA in the low-power range, matched within 0.1 %, and the bias on
        one cycle before the first trial: about 17.8 uW.
-     - lp_power at tt, VDD and VREF apart; the VCM error after each change of range
-     - not yet built (the low-power range is the next step)
+     - lp (own row lp_power at tt, VDD and VREF printed apart); bias_vcm (own rows vcm_lp_ratio,
+       vcm_lp_match and bias_restart, VCM's move at each change of range printed)
+     - met: lp_power 18.77 uW at tt, 17.26 from VDD and 1.50 from VREF ({CI}); the low-power
+       divider runs alone in the low-power range and beside a divider of twice its current in the
+       normal range, so that a change of range switches no divider's charge onto VCM (a leg
+       switched in moved VCM 4 to 5 mV, failure notes): ratios within 0.03 % at the four corners
+       and the four crossings, VCM's move 0.29 to 1.34 mV at a change (Runs outside CI)
    * - R20
      - CI cannot absorb a low-power bench at four corners: about 200 CPU-minutes today, about 250
        with it, 125 minutes on 2 cores against CI's 120-minute stop.
@@ -192,7 +202,12 @@ were found while building and running the design, not by the review.
      - The first frame that starts three or more edges after a change runs in the new range; the RTL
        bench changes LP at every phase of a frame; bias_off goes into the result vector.
      - rtl (row rtl_bench), with LP
-     - not yet built (the low-power range is the next step)
+     - met: rtl_bench 0 failures over 3330 conversions, 1195 of them in the low-power range, with
+       LP changed at every cycle of both frames in both directions, mid-cycle, 1 ns and 1 ps from a
+       rising edge and at it, PD in a low-power frame's track, trials and idle, and LP and PD
+       released together; the planted fault lp_mid_frame is caught with 67091 failures; bias_off is
+       bit 0 of the 12-bit result vector, LP bit 0 of the input vector; flow setup slack 3.71 ns,
+       hold slack 0.249 ns, 0 violations with lp and bias_off constrained ({CI})
    * - R23
      - Arm weights against a lone extracted unit read heavy, since the TOP plane couples to the
        exposed Metal5 around every unit; the kit's rules give a pitch of about 1.74 x 2.58 um.
@@ -200,6 +215,51 @@ were found while building and running the design, not by the review.
      - Arm weights are compared against the array's mean unit (total / 1024).
      - cap_array (own row of the arm-weight error)
      - not yet built (the drawn arrays are the third step)
+   * - R24
+     - The lift of a plate held on VREF was budgeted with tt's time constant; at the slow corners
+       R_ref C_arm is up to 1.2 ns, and the held plates rise 85 to 120 mV against 80 mV of room.
+     - serious
+     - The limit is the lift itself, at most 65 mV at every 1.08 V corner and crossing, with that
+       corner's own time constant, for whichever order of the arms' edges is built.
+     - stress (own row plate_headroom), not yet built
+     - not yet built (the DAC's drive is the next step)
+   * - R25
+     - The first trial has about 10 ns at ss_hot_bcs; a slowed first rise or a later hold leaves
+       the plates short at the decision, an error at mid-scale that tran, the model and sndr
+       cannot show.
+     - serious
+     - The hold release stays fast; an own row shows the first trial settled from the plates'
+       drive; the model gives the first trial only the time it has.
+     - stress (own row msb_settle), not yet built
+     - not yet built (the DAC's drive is the next step)
+   * - R26
+     - Power-down in the MSB trial of a full-scale conversion lets an arm on VREF float while the
+       top plate climbs to VCM: about 1.45 V on its plate.
+     - serious
+     - Every arm stays on its switch until the top plates stand at VCM; the stress bench enters
+       power-down in the MSB trial of a full-scale conversion of each sign.
+     - stress (own rows plate_headroom and stress_headroom), not yet built
+     - not yet built (the DAC's drive is the next step)
+   * - R27
+     - CI's budget does not close once the low-power range is in, and converting each of tran's
+       levels once would leave step_recovery without a figure and change the frames that
+       model_agreement compares.
+     - serious
+     - tran converts twice only after its two largest steps (+0.9 V after -0.9 V, -0.642857 V
+       after +0.9 V) and once at the other six levels, the wake frame converting -0.9 V: 121 of
+       187 cycles. The model converts the same schedule and gives the same conversion of each level
+       (the last), and step_recovery sets the first code after each of the two steps against the
+       second.
+     - tran (rows adc_codes, model_agreement, power, own row step_recovery); the time .ci/run
+       prints
+     - {R27}
+   * - R28
+     - The stress bench clears b and raises bn at every track start, which the controller never
+       does, so every arm flips before the hold rises.
+     - lesser
+     - The stress bench drives the DAC as the controller does.
+     - stress, not yet built
+     - not yet built (the DAC's drive is the next step)
    * - B1
      - Found in the stress bench: with VIN near VREF the boosted gate falls only with the well, so the
        input switches open 1.2 to 2.6 ns after the sampling edge while the ground switches close,

@@ -587,3 +587,16 @@ release at tt. The bench now takes the first time point after the last one outsi
 and bias_restart the same after OFF's fall. The bench's diode now also carries the gate
 capacitance of the comparator's two tail devices, which the bias cell charges at each start:
 bias_up is 10.1 to 12.1 ns at the corners of CI, bias_restart 9.8 to 12.1 ns.
+
+CI at 36 minutes once the low-power range was in
+------------------------------------------------
+The first clean-clone run of ``.ci/run`` with the low-power range (commit b3f0739, 8 cores, empty
+HOME) was green but took 36.3 minutes and 177.2 CPU-minutes. Two waits made up the excess over tran's
+slowest corner (20.3 minutes). signoff starts benches in the order of the rows that first name them,
+and lp's rows stood after the stress rows, so the lp bench started 16 minutes in and ended 1.4
+minutes after tran. The faults then took 11 minutes, nearly all of it the arm-9 fault's 20 model
+runs, which signoff runs one after another, each with 25 to 32 s of block decks run in series. The
+low-power rows now come first among the own rows, the model's block decks run in three groups side
+by side (offset search and noise; the two kick decks; arrays, sampler and reference), which gives 11
+to 12.6 s for the same decks and the same figures at tt, and the comparator core's sign-off runs
+beside the converter's in ``.ci/run``. These change the wall time only, not the CPU time.

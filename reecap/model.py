@@ -202,27 +202,31 @@ def run_model(parameters, work, name, seed, arguments, expected, lp=False, timeo
     return read_codes(output, expected)
 
 
-def model_codes(parameters, vdiffs, seed, work=None):
+def model_codes(parameters, vdiffs, seed, work=None, conversions=None):
     """Model codes for differential DC inputs (V, common mode 0.5 V), one code an input.
 
-    parameters is what block_parameters returns. Each input is converted twice in a row, as the
-    tran bench converts its levels, and the second code is returned; seed (an integer) seeds the
-    model's kT/C and comparator noise. work is a folder for the run's files (a temporary folder
-    when None). Raises ModelError when the model is not built or its output is incomplete.
+    parameters is what block_parameters returns. Each input is converted conversions[i] times in a
+    row (DC_REPEAT times when conversions is None), in the order given, and the last code of each
+    input is returned, so that a bench's own schedule of levels is followed conversion for
+    conversion; seed (an integer) seeds the model's kT/C and comparator noise. work is a folder for
+    the run's files (a temporary folder when None). Raises ModelError when the model is not built or
+    its output is incomplete.
     """
     vdiffs = [float(v) for v in vdiffs]
     if not vdiffs or not all(np.isfinite(vdiffs)):
         raise ModelError("need one or more finite inputs")
+    conversions = [DC_REPEAT] * len(vdiffs) if conversions is None else [int(n) for n in conversions]
+    if len(conversions) != len(vdiffs) or min(conversions) < 1:
+        raise ModelError(f"{len(conversions)} conversion counts for {len(vdiffs)} inputs, each 1 or more")
     if work is None:
         with tempfile.TemporaryDirectory() as folder:
-            return model_codes(parameters, vdiffs, seed, folder)
+            return model_codes(parameters, vdiffs, seed, folder, conversions)
     work = Path(work)
     inputs = work / "dc_inputs.txt"
-    inputs.write_text("".join(f"{v:.9f}\n" for v in vdiffs))
-    codes = run_model(parameters, work, "dc", seed,
-                      ["+mode=dc", f"+inputs={inputs}", f"+repeat={DC_REPEAT}"],
-                      len(vdiffs) * DC_REPEAT)
-    return [int(c) for c in codes[DC_REPEAT - 1::DC_REPEAT]]
+    inputs.write_text("".join(f"{v:.9f}\n" * n for v, n in zip(vdiffs, conversions)))
+    codes = run_model(parameters, work, "dc", seed, ["+mode=dc", f"+inputs={inputs}", "+repeat=1"],
+                      sum(conversions))
+    return [int(codes[last]) for last in np.cumsum(conversions) - 1]
 
 
 def sine_codes(parameters, work, seed, samples, cycles, amplitude, name, lp=False):

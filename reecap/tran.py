@@ -7,6 +7,10 @@ from .bench import (BenchError, average, crossings, emit, environment_value, loa
 from .codes import code_error_lsb, ideal_code, read_codes
 
 CLOCK_PERIOD = 1 / 22e6
+# conversions of each of the eight levels in the deck's order; the two largest steps are converted
+# twice, so that step recovery sets the first code after each against the second
+CONVERSIONS = (1, 2, 2, 1, 1, 1, 1, 1)
+STEPPED = (1, 2)
 # first line of the table of the eight dc codes in the bench's log, which make tran prints (tran_report)
 CODES_HEADER = "input_v      code  ideal  error_lsb  code_after_step"
 BRIDGED = ["xadc.trk", "xadc.cmpen", "xadc.pda", "xadc.wake", "xadc.biasoff", "xadc.b0", "xadc.b9",
@@ -27,6 +31,21 @@ def sampled_inputs(time, vin, sampling_edges, read_times):
             raise BenchError(f"input moved near the sampling edge at {edge:.3e} s")
         values.append(level)
     return np.array(values)
+
+
+def group_levels(inputs, codes):
+    """(level, codes) of each run of equal inputs, in the order of the deck's schedule: two codes
+    after each of the two largest steps (levels 1 and 2), one code at every other level."""
+    levels = []
+    for value, code in zip(inputs, codes):
+        if levels and abs(levels[-1][0] - value) < 1e-4:
+            levels[-1][1].append(int(code))
+        else:
+            levels.append((value, [int(code)]))
+    found = [len(codes_of_level) for _, codes_of_level in levels]
+    if found != list(CONVERSIONS):
+        raise BenchError(f"codes at each input level {found}, {list(CONVERSIONS)} expected")
+    return levels
 
 
 def bridge_error(vectors, vdd):
@@ -55,14 +74,7 @@ def measure(folder, vdd, vref):
     inputs = sampled_inputs(time, vin, sampling_edges, read_times)
 
     # first code of a level follows a large step; its last code is the dc code
-    levels = []
-    for value, code in zip(inputs, codes):
-        if levels and abs(levels[-1][0] - value) < 1e-4:
-            levels[-1][1].append(int(code))
-        else:
-            levels.append((value, [int(code)]))
-    if len(levels) != 8 or any(len(found) < 2 for _, found in levels):
-        raise BenchError(f"expected 8 input levels of two codes or more, got {[len(c) for _, c in levels]}")
+    levels = group_levels(inputs, codes)
     level_inputs = np.array([value for value, _ in levels])
     dc_codes = np.array([found[-1] for _, found in levels])
     ideal = ideal_code(level_inputs, vref)
@@ -71,7 +83,7 @@ def measure(folder, vdd, vref):
     for (value, found), target, error in zip(levels, ideal, errors):
         print(f"{value:+.5f}  {found[-1]:5d}  {target:5d}  {error:+9.2f}  {found[0]:5d}")
     emit("code_err_lsb", worst)
-    step = max(abs(found[0] - found[-1]) for _, found in levels[1:])
+    step = max(abs(levels[index][1][0] - levels[index][1][-1]) for index in STEPPED)
     emit("step_err_lsb", step)
     emit("conversions", len(codes))
 

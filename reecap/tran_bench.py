@@ -15,7 +15,7 @@ import numpy as np
 from . import model
 from .bench import BenchError, emit, environment_value, main_guard, run_folder
 from .blocks import BlockError
-from .tran import measure
+from .tran import CONVERSIONS, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "tran.sp"
@@ -79,10 +79,11 @@ def model_error_lsb(transistor, model):
 
 
 def model_dc_codes(work, header, netlist, inputs):
-    """The model's codes for tran's inputs, its parameters from block simulations in work."""
+    """The model's codes for tran's inputs, converted in tran's own schedule, its parameters from
+    block simulations in work."""
     try:
         parameters = model.block_parameters(work, header, netlist)
-        return np.asarray(model.model_codes(parameters, inputs, MODEL_SEED, work))
+        return np.asarray(model.model_codes(parameters, inputs, MODEL_SEED, work, CONVERSIONS))
     except (model.ModelError, BlockError) as error:
         raise BenchError(f"model: {error}") from None
 

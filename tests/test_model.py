@@ -225,6 +225,23 @@ def test_ideal_model_codes_are_the_sar_search(tmp_path):
 
 
 @needs_model
+def test_model_codes_follow_a_schedule_of_conversions(tmp_path):
+    inputs = [-0.9, 0.9, -0.642857, 0.3]
+    codes = model.model_codes(model.ideal_parameters(), inputs, seed=4, work=tmp_path,
+                              conversions=[1, 2, 3, 1])
+    assert codes == sar_code(inputs).tolist()
+    written = (tmp_path / "dc_inputs.txt").read_text().split()
+    assert [float(v) for v in written] == [-0.9, 0.9, 0.9, -0.642857, -0.642857, -0.642857, 0.3]
+
+
+@pytest.mark.parametrize("conversions", [[1, 2], [1, 0, 1], [2, 2, 2, 2]])
+def test_model_codes_with_a_wrong_schedule_fail(tmp_path, conversions):
+    with pytest.raises(model.ModelError):
+        model.model_codes(model.ideal_parameters(), [0.1, 0.2, 0.3], seed=1, work=tmp_path,
+                          conversions=conversions)
+
+
+@needs_model
 def test_leakage_into_a_low_plate_lowers_the_top_codes(tmp_path):
     parameters = model.ideal_parameters()
     parameters["vcm"] = 0.4

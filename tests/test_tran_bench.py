@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from reecap.bench import BenchError
+from reecap.tran import CONVERSIONS, group_levels
 from reecap.tran_bench import model_error_lsb, write_deck
 
 TRANSISTOR = np.array([51, 971, 182, 840, 314, 708, 445, 577])
@@ -57,3 +58,25 @@ def test_deck_without_title_fails(tmp_path):
     bench.write_text("")
     with pytest.raises(BenchError):
         write_deck(tmp_path, "h", "n", bench=bench, root="/project")
+
+
+LEVELS = [-0.9, 0.9, -0.642857, 0.642857, -0.385714, 0.385714, -0.128571, 0.128571]
+
+
+def _schedule(counts):
+    inputs = [v for v, n in zip(LEVELS, counts) for _ in range(n)]
+    return inputs, list(range(len(inputs)))
+
+
+def test_levels_grouped_in_the_decks_schedule():
+    inputs, codes = _schedule(CONVERSIONS)
+    levels = group_levels(inputs, codes)
+    assert [value for value, _ in levels] == LEVELS
+    assert levels[1][1] == [1, 2] and levels[2][1] == [3, 4] and levels[7][1] == [9]
+
+
+@pytest.mark.parametrize("counts", [(2, 2, 2, 2, 2, 2, 2, 2), (1, 1, 2, 1, 1, 1, 1, 1), (1, 2, 2, 1, 1, 1, 1)])
+def test_levels_off_the_schedule_fail(counts):
+    inputs, codes = _schedule(counts)
+    with pytest.raises(BenchError):
+        group_levels(inputs, codes)

@@ -106,11 +106,10 @@ make tran          # builds the controller library, draws the comparator core, c
 `make tran` runs the whole converter on transistors at `CORNER` (tt by default), then the model at the
 same corner, into `build/tran`. It prints nothing while ngspice runs; at the end it prints the bench's
 figures and rows, then the eight DC inputs with their codes, the ideal codes and the error after offset
-removal, read from the bench's log `build/tran/spec/tran/tt/command.log`. On a fresh clone of commit
-5f401ac, after `make test`, it took 17 minutes at tt (17.3 minutes of CPU time): it runs one process
-at a time, so that is the time on one core of this machine (8 cores, shared with other runs at the time).
-In the clean-clone CI run of commit 7c2e69b, with the circuits and 50 ps clock edges of this build and
-every core busy, the tran bench took 21 minutes at tt.
+removal, read from the bench's log `build/tran/spec/tran/tt/command.log`. The bench converts ten
+frames: the wake frame at -0.9 V, two frames after each of the two largest steps and one at each other
+level. At tt it took 13.4 minutes of CPU time in one process (`signoff sim signoff/reecap.toml tran
+--corner tt` on the circuits of this build, beside three other runs on this machine's 8 cores).
 
 `.ci/run` checks for the system tools, calls `make test` and `make gds`, then runs
 `signoff run` on both configurations, `signoff/reecap.toml` (kind models, the whole converter) and
