@@ -459,6 +459,47 @@ de7b6f5, 12.7 at 85fb769, 9.8 at 4050fd5). The figures of the runs at de7b6f5 an
 about 2 minutes. The machine's speed varied between runs: tran's unchanged deck took 21 minutes at
 tt in the run at fd2ad47 and 33 minutes alone at 10:00 the same day.
 
+Three clean-clone runs of ``bash .ci/run`` with an empty HOME, alone on the 8 cores, came with the
+low-power range, each green with the same verdicts (reecap OPEN on the pending stress_headroom alone,
+comp_core PASS, every planted fault caught):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - What changed
+     - Wall
+     - CPU-minutes
+     - tran a corner
+     - Faults
+   * - b3f0739
+     - the low-power range
+     - 36.3 min
+     - 177.2
+     - 18.7 to 20.3 min
+     - 11.0 min
+   * - 35827dd
+     - model block decks side by side, lp's rows first, comp_core beside reecap
+     - 31.3 min
+     - 185.8
+     - 20.3 to 22.4 min
+     - 5.5 min
+   * - b900995
+     - tran's ten-frame schedule
+     - 25.3 min
+     - 138.1
+     - 12.2 to 12.8 min
+     - 4.8 min
+
+The first two ran the same transistor decks, so the 8.6 CPU-minutes between them, and tran's 7 to 11 %
+longer corners, are the machine's own variation over an hour. In the last run wake took 7.0 to 7.8
+minutes a corner, stress 5.0 to 5.3, lp 5.2, the model's 20 runs 2.2 minutes side by side and 4.7
+minutes one after another under the sndr fault. Before its CI run, the ten-frame schedule was run by
+``signoff sim signoff/reecap.toml tran`` at tt alone (13.4 CPU-minutes) and at ss_cold, ss_hot and
+ff_hot side by side (12.9 minutes): the transistor codes are 51, 971, 182, 840, 314, 708, 445 and 577
+at every corner, as with two frames a level, step_recovery 0 LSB and model_agreement 1 LSB (the model
+gives 972 for 971 at tt, ss_cold and ss_hot and 313 for 314 at ff_hot).
+
 CPU time of the benches at tt
 -----------------------------
 

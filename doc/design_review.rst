@@ -153,7 +153,7 @@ were found while building and running the design, not by the review.
        lp_codes_tt)
      - met: the low-power frame keeps the one-cycle track; gate_overdrive 22.7 mV at ff_hot and
        23.1 mV at ff_hot_low (signoff sim on the circuits of attempt 11 in the failure notes);
-       lp_codes and mode_change 0 LSB at the four corners, lp_codes_tt 0 LSB ({CI})
+       lp_codes and mode_change 0 LSB at the four corners, lp_codes_tt 0 LSB (clean-clone CI at b900995)
    * - R18
      - A break-before-make of 0.3 ns at ss_hot undoes the late ground close that keeps the top
        plates over VSS at each bit step (R13); a faster close dipped ff_hot to -0.33 V and moved the
@@ -173,7 +173,7 @@ were found while building and running the design, not by the review.
        one cycle before the first trial: about 17.8 uW.
      - lp (own row lp_power at tt, VDD and VREF printed apart); bias_vcm (own rows vcm_lp_ratio,
        vcm_lp_match and bias_restart, VCM's move at each change of range printed)
-     - met: lp_power 18.77 uW at tt, 17.26 from VDD and 1.50 from VREF ({CI}); the low-power
+     - met: lp_power 18.77 uW at tt, 17.26 from VDD and 1.50 from VREF (clean-clone CI at b900995); the low-power
        divider runs alone in the low-power range and beside a divider of twice its current in the
        normal range, so that a change of range switches no divider's charge onto VCM (a leg
        switched in moved VCM 4 to 5 mV, failure notes): ratios within 0.03 % at the four corners
@@ -186,7 +186,12 @@ were found while building and running the design, not by the review.
        alone; .ci/run prints its CPU-minutes, and this step cuts CI to 150 CPU-minutes first.
      - the wall and CPU-minutes that .ci/run prints, on 8 cores and on one clean clone pinned to
        2 cores
-     - open: .ci/run prints its CPU-minutes; comp_offset's 40 samples went from 15.9 to 5.6 CPU-minutes at tt and wake from 13.0 to 8.2 (reltol 3e-4, as tran), see Runs outside CI. Clean-clone CI at 7c2e69b took 32.7 minutes and 158.0 CPU-minutes on 8 cores, beside a run of the same commit pinned to 2 cores (86.7 minutes and 147.3 CPU-minutes, exit 0): the 8-core run is over the 30 minutes and 150 CPU-minutes of this step; alone, clean-clone CI at d009270 took 29.8 minutes and 153.7 CPU-minutes, still over the 150, with tran at 20 to 21 minutes a corner the largest part; the low-power bench is not yet built
+     - met on 8 cores: with the low-power range and tran's ten-frame schedule (R27), clean-clone CI
+       at b900995 took 25.3 minutes and 138.1 CPU-minutes, lp 5.2 minutes at tt alone and the wake
+       bench's low-power frame 7.0 to 7.8 minutes a corner; the two runs before the schedule took
+       36.3 minutes and 177.2 CPU-minutes, then 31.3 and 185.8 (Runs outside CI). No run pinned to
+       2 cores was made on this build; the last one, at 7c2e69b, took 86.7 minutes and 147.3
+       CPU-minutes
    * - R21
      - Drawing the arrays disarms the fault that moves the model: arm9_half_units.patch edits xarm9
        in cdac_half.sp, which no bench simulates once the arms run from the extracted array.
@@ -207,7 +212,7 @@ were found while building and running the design, not by the review.
        rising edge and at it, PD in a low-power frame's track, trials and idle, and LP and PD
        released together; the planted fault lp_mid_frame is caught with 67091 failures; bias_off is
        bit 0 of the 12-bit result vector, LP bit 0 of the input vector; flow setup slack 3.71 ns,
-       hold slack 0.249 ns, 0 violations with lp and bias_off constrained ({CI})
+       hold slack 0.249 ns, 0 violations with lp and bias_off constrained (clean-clone CI at b900995)
    * - R23
      - Arm weights against a lone extracted unit read heavy, since the TOP plane couples to the
        exposed Metal5 around every unit; the kit's rules give a pitch of about 1.74 x 2.58 um.
@@ -252,7 +257,10 @@ were found while building and running the design, not by the review.
        second.
      - tran (rows adc_codes, model_agreement, power, own row step_recovery); the time .ci/run
        prints
-     - {R27}
+     - met: tran converts ten frames at every corner with the same transistor codes as sixteen
+       (51, 971, 182, 840, 314, 708, 445, 577), step_recovery 0 LSB, model_agreement 1 LSB, power
+       71.54 uW at tt; tran 12.2 to 12.8 minutes a corner, CI 25.3 minutes and 138.1 CPU-minutes
+       on 8 cores (clean-clone CI at b900995)
    * - R28
      - The stress bench clears b and raises bn at every track start, which the controller never
        does, so every arm flips before the hold rises.

@@ -599,4 +599,8 @@ runs, which signoff runs one after another, each with 25 to 32 s of block decks 
 low-power rows now come first among the own rows, the model's block decks run in three groups side
 by side (offset search and noise; the two kick decks; arrays, sampler and reference), which gives 11
 to 12.6 s for the same decks and the same figures at tt, and the comparator core's sign-off runs
-beside the converter's in ``.ci/run``. These change the wall time only, not the CPU time.
+beside the converter's in ``.ci/run``. These change the wall time only, not the CPU time: the next
+clean-clone run (35827dd) took 31.3 minutes and 185.8 CPU-minutes, the same decks 7 to 11 % slower
+on the machine of that hour, so CPU time went past 180 CPU-minutes. tran then took the schedule of
+design review R27, ten frames in place of sixteen, with the same transistor codes at every corner,
+and the run at b900995 took 25.3 minutes and 138.1 CPU-minutes (Runs outside CI).

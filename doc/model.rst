@@ -68,7 +68,8 @@ The bench
 ---------
 
 ``python3 -m reecap.model`` is the ``model`` command bench. It writes its decks in the run folder
-from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs them one after the other, prints every
+from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs them in three groups side by side (the
+offset search and noise; the two kick decks; arrays, sampler and reference), prints every
 parameter as ``parameter NAME: VALUE UNIT``, then runs the model four times with seeds drawn from
 ``SIGNOFF_SEED``:
 
@@ -79,7 +80,7 @@ parameter as ``parameter NAME: VALUE UNIT``, then runs the model four times with
   160 hits a middle code; the bench fails under 100. The lowest and highest hit codes hold the
   sine's tails and have no DNL; a code beyond them is missing (DNL -1);
 - ``dc_code_1`` to ``dc_code_8``: the codes of tran's eight inputs, each converted twice and the
-  second code kept, as tran keeps it;
+  second code kept;
 - ``sndr_lp_db``: a sine as for ``sndr_db`` (4096 samples, 2047 cycles, -0.5 dBFS) in the 500 kS/s
   range, lp high from the start: sample k is the sine at k times 2 us (249.9 kHz), though the
   first code comes 11 cycles before the second, since the model's sampler takes the input given
@@ -95,8 +96,10 @@ It writes ``model_sine.csv``, ``model_sine_lp.csv``, ``model_hist.csv``, ``model
 ``model_params.csv`` in the run folder.
 
 ``reecap.model.block_parameters(work, header, netlist)`` and ``reecap.model.model_codes(parameters,
-inputs, seed)`` serve the tran bench: the same block simulations at its corner, then the model on
-its own inputs.
+inputs, seed, work, conversions)`` serve the tran bench: the same block simulations at its corner,
+then the model on its own inputs in its own schedule (the wake frame at -0.9 V, two conversions of
++0.9 V and of -0.642857 V after the two largest steps, one of each other level), the last
+conversion of each level compared with the transistors'.
 
 Results
 -------

@@ -28,40 +28,50 @@ frame adds 33 idle cycles after the LSB, in which the comparator's bias is off a
 ## Results
 
 <!-- results: written by make datasheet -->
-Written by `make datasheet` (reecap/datasheet.py) from the sign-off run of commit 7c2e69b made by .ci/run on a clean clone with an empty HOME (build/signoff/reecap, build/signoff/comp_core); verdicts reecap OPEN, comp_core PASS, finished 2026-12-25 21:57 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
+Written by `make datasheet` (reecap/datasheet.py) from the sign-off run of commit b900995 made by .ci/run (build/signoff/reecap, build/signoff/comp_core); verdicts reecap OPEN, comp_core PASS, finished 2026-12-26 06:03 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
 
 The state is signoff's: "met on the schematic" means that the row's configuration simulated some blocks from their schematic netlists, while the source column says whether the figure comes from the model, the schematic or the extracted comparator core.
 
 | row | kind | limit | worst figure | at | corners | source | state |
 |---|---|---|---|---|---|---|---|
 | comp_tdec | locked | at most 5 ns | 3.9162 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
-| comp_offset | locked | sigma at most 5 mV | 1.2992 mV | tt, sigma of 40 samples | tt | schematic, comp_core extracted | met on the schematic |
+| comp_offset | locked | sigma at most 5 mV | 1.4169 mV | tt, sigma of 40 samples | tt | schematic, comp_core extracted | met on the schematic |
 | adc_codes | locked | at most 2 LSB | 0.5 LSB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
 | wake_time | locked | at most 1000 ns | 817.25 ns | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
-| pd_current | locked | at most 5 uA | 2.6557 uA | ff_hot | ff_hot | schematic, comp_core extracted | met on the schematic |
-| power | locked | at most 350 uW | 71.322 uW | tt | tt | schematic, comp_core extracted | met on the schematic |
-| sndr | locked | at least 54 dB | 59.221 dB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic |
+| pd_current | locked | at most 5 uA | 2.6627 uA | ff_hot | ff_hot | schematic, comp_core extracted | met on the schematic |
+| power | locked | at most 350 uW | 71.537 uW | tt | tt | schematic, comp_core extracted | met on the schematic |
+| sndr | locked | at least 54 dB | 59.3 dB | ff_hot sample 3 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic |
 | adc_codes_tt | locked | at most 2 LSB | 0.5 LSB | tt | tt | schematic, comp_core extracted | met on the schematic |
 | model_agreement | locked | at most 1 LSB | 1 LSB | tt | tt, ss_cold, ss_hot, ff_hot | model and schematic, comp_core extracted | met on the schematic |
 | rtl_bench | locked | at most 0 | 0 | tt | tt | RTL | met |
-| flow_setup_slack | locked | at least 0 ns | 3.7308 ns | tt | tt | routed netlist (OpenROAD) | met |
-| flow_hold_slack | locked | at least 0 ns | 0.2382 ns | tt | tt | routed netlist (OpenROAD) | met |
+| flow_setup_slack | locked | at least 0 ns | 3.7128 ns | tt | tt | routed netlist (OpenROAD) | met |
+| flow_hold_slack | locked | at least 0 ns | 0.2486 ns | tt | tt | routed netlist (OpenROAD) | met |
 | flow_violations | locked | at most 0 | 0 | tt | tt | routed netlist (OpenROAD) | met |
-| sndr_stretch | stretch | at least 58 dB | 59.221 dB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
-| dnl_stretch | stretch | at most 0.5 LSB | 0.2788 LSB | ss_cold sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
+| sndr_stretch | stretch | at least 58 dB | 59.3 dB | ff_hot sample 3 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
+| dnl_stretch | stretch | at most 0.5 LSB | 0.2963 LSB | ff_hot sample 2 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
+| lp_codes | own | at most 2 LSB | 0 LSB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
+| mode_change | own | at most 2 LSB | 0 LSB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
+| lp_codes_tt | own | at most 2 LSB | 0 LSB | tt | tt | schematic, comp_core extracted | met on the schematic |
+| lp_power | own | at most 25 uW | 18.767 uW | tt | tt | schematic, comp_core extracted | met on the schematic |
+| lp_wake | own | at most 1000 ns | 817.25 ns | tt | tt | schematic, comp_core extracted | met on the schematic |
 | comp_tdec_cold_high | own | at most 5 ns | 2.924 ns | ss_cold vdd=1.32 | ss_cold vdd=1.32 | schematic, comp_core extracted | met on the schematic |
-| stress_headroom | own | at least 0 mV | -45.56 mV | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic | missed on the schematic, pending |
-| switch_gap | own | at least 0.2 ns | 2.219 ns | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
-| input_dip | own | at most 5 mV | 3.907 mV | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
-| gate_overdrive | own | at least 0 V | 0.02266 V | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| stress_headroom | own | at least 0 mV | -45.55 mV | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic | missed on the schematic, pending |
+| switch_gap | own | at least 0.2 ns | 2.221 ns | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| input_dip | own | at most 5 mV | 3.902 mV | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| gate_overdrive | own | at least 0 V | 0.02259 V | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
 | bridge_levels | own | at most 20 mV | 2.2204e-13 mV | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
 | step_recovery | own | at most 1 LSB | 0 LSB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
-| wake_vcm | own | at most 1 % | 0.50944 % | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
-| bias_current | own | -15 to 15 % | 10.375 % | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
-| bias_up | own | at most 100 ns | 8.1532 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
-| vcm_ratio | own | -1 to 1 % | 0.13175 % | tt | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
-| vcm_release | own | at most 1 % | 0.4982 % | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
-| vcm_pd_current | own | at most 100 nA | 56.368 nA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| wake_vcm | own | at most 1 % | 0.50831 % | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
+| bias_current | own | -15 to 15 % | 10.374 % | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| bias_up | own | at most 100 ns | 12.116 ns | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| vcm_ratio | own | -1 to 1 % | 0.22318 % | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| vcm_release | own | at most 1 % | 0.50941 % | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| vcm_pd_current | own | at most 100 nA | 62.923 nA | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| sndr_lp | own | at least 54 dB | 59.371 dB | ff_hot sample 5 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic |
+| sndr_lp_stretch | stretch | at least 58 dB | 59.371 dB | ff_hot sample 5 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
+| bias_restart | own | at most 45.45 ns | 12.066 ns | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| vcm_lp_ratio | own | -1 to 1 % | 0.2317 % | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
+| vcm_lp_match | own | at most 0.1 % | 0.02954 % | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
 | comp_tdec (comp_core) | locked | at most 5 ns | 3.9162 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | extracted | met |
 <!-- end of results -->
 
@@ -111,22 +121,19 @@ frames: the wake frame at -0.9 V, two frames after each of the two largest steps
 level. At tt it took 13.4 minutes of CPU time in one process (`signoff sim signoff/reecap.toml tran
 --corner tt` on the circuits of this build, beside three other runs on this machine's 8 cores).
 
-`.ci/run` checks for the system tools, calls `make test` and `make gds`, then runs
-`signoff run` on both configurations, `signoff/reecap.toml` (kind models, the whole converter) and
-`signoff/comp_core.toml` (kind analog, the drawn comparator core), and prints the pending list.
-At its end it prints its wall minutes and its CPU-minutes, the user and system time of the script
-and of everything it started, ngspice under signoff included. Only a last line of `SIGNOFF PASS`
-from each configuration is signed off. What is not met yet is listed in
-`signoff/pending`. A clean-clone run of commit 7c2e69b with an empty HOME took 32.7 minutes and 158.0
-CPU-minutes on this machine's 8 cores, beside the 2-core run below: the spec check 22.4 minutes (tran
-20 to 21 minutes a corner, wake about 10, stress 6, the four corners of each side by side), the
-planted faults 8.2 minutes, most of it the sndr fault's 20 model runs one after another. A run of the
-same commit on a second clean clone, pinned to 2 cores (`taskset -c 0,1 .ci/run`, started with it),
-took 86.7 minutes and 147.3 CPU-minutes, with the same verdicts (the spec check 75.7 minutes, the
-faults 8.6). The 8-core run is over the 30 minutes aimed at, and its CPU-minutes over the 150, as it
-shared two of its cores with the pinned run. A later clean-clone run of commit d009270 (the stress
-measurement's added checks and comments since 7c2e69b), alone on the 8 cores, took 29.8 minutes and
-153.7 CPU-minutes, exit 0, with the same verdicts: within the 30 minutes, over the 150 CPU-minutes.
+`.ci/run` installs the Debian packages that the build needs where they are missing (make, patch,
+g++, python3-venv), checks for the EDA tools, calls `make test`, `make gds` and `make model`, and
+then runs `signoff run` on both configurations side by side: `signoff/reecap.toml` (kind models, the
+whole converter) and `signoff/comp_core.toml` (kind analog, the drawn comparator core). It writes the
+datasheet and the results above with `make datasheet`, prints the pending list and each
+configuration's last line, and ends with its wall minutes and CPU-minutes, the user and system time
+of the script and of everything it started, ngspice under signoff included. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`. The clean-clone run of commit b900995 with an empty HOME took 25.3 minutes and
+138.1 CPU-minutes on this machine's 8 cores: the spec check 18.6 minutes (tran 12.2 to 12.8 minutes
+a corner, wake 7.0 to 7.8, stress 5.0 to 5.3, lp 5.2, the corners of each side by side), the planted
+faults 4.8 minutes, nearly all of it the sndr fault's 20 model runs, which signoff runs one after
+another. Earlier runs and the bench times are in `doc/corner_runs.rst`.
 
 | target | what it runs |
 |---|---|
