@@ -459,8 +459,8 @@ de7b6f5, 12.7 at 85fb769, 9.8 at 4050fd5). The figures of the runs at de7b6f5 an
 about 2 minutes. The machine's speed varied between runs: tran's unchanged deck took 21 minutes at
 tt in the run at fd2ad47 and 33 minutes alone at 10:00 the same day.
 
-Three clean-clone runs of ``bash .ci/run`` with an empty HOME, alone on the 8 cores, came with the
-low-power range, each green with the same verdicts (reecap OPEN on the pending stress_headroom alone,
+Four clean-clone runs of ``bash .ci/run`` with an empty HOME came with the low-power range, the
+last pinned to 2 cores (``taskset -c 0,1``) and the others alone on the 8 cores, each green with the same verdicts (reecap OPEN on the pending stress_headroom alone,
 comp_core PASS, every planted fault caught):
 
 .. list-table::
@@ -490,6 +490,12 @@ comp_core PASS, every planted fault caught):
      - 138.1
      - 12.2 to 12.8 min
      - 4.8 min
+   * - 9f02d2e, pinned to 2 cores
+     - documents only since b900995
+     - 66.6 min
+     - 128.3
+     -
+     - 6.2 min
 
 The first two ran the same transistor decks, so the 8.6 CPU-minutes between them, and tran's 7 to 11 %
 longer corners, are the machine's own variation over an hour. In the last run wake took 7.0 to 7.8

@@ -189,9 +189,9 @@ were found while building and running the design, not by the review.
      - met on 8 cores: with the low-power range and tran's ten-frame schedule (R27), clean-clone CI
        at b900995 took 25.3 minutes and 138.1 CPU-minutes, lp 5.2 minutes at tt alone and the wake
        bench's low-power frame 7.0 to 7.8 minutes a corner; the two runs before the schedule took
-       36.3 minutes and 177.2 CPU-minutes, then 31.3 and 185.8 (Runs outside CI). No run pinned to
-       2 cores was made on this build; the last one, at 7c2e69b, took 86.7 minutes and 147.3
-       CPU-minutes
+       36.3 minutes and 177.2 CPU-minutes, then 31.3 and 185.8 (Runs outside CI); a clean clone
+       of 9f02d2e (documents only since b900995) pinned to 2 cores took 66.6 minutes and 128.3
+       CPU-minutes, exit 0, the same verdicts
    * - R21
      - Drawing the arrays disarms the fault that moves the model: arm9_half_units.patch edits xarm9
        in cdac_half.sp, which no bench simulates once the arms run from the extracted array.

@@ -133,7 +133,9 @@ of the script and of everything it started, ngspice under signoff included. Only
 138.1 CPU-minutes on this machine's 8 cores: the spec check 18.6 minutes (tran 12.2 to 12.8 minutes
 a corner, wake 7.0 to 7.8, stress 5.0 to 5.3, lp 5.2, the corners of each side by side), the planted
 faults 4.8 minutes, nearly all of it the sndr fault's 20 model runs, which signoff runs one after
-another. Earlier runs and the bench times are in `doc/corner_runs.rst`.
+another. A clean-clone run of commit 9f02d2e (documents only since b900995) pinned to 2 cores
+(`taskset -c 0,1 bash .ci/run`, alone) took 66.6 minutes and 128.3 CPU-minutes with the same
+verdicts. Earlier runs and the bench times are in `doc/corner_runs.rst`.
 
 | target | what it runs |
 |---|---|
