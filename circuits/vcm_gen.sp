@@ -68,6 +68,8 @@ xmain3 main_tap VSS VSS rppd w=0.5u l=159.3u
 * divider's output resistance
 xmain_out1 VCM main main_out VSS sg13_lv_nmos w=2u l=0.13u
 xmain_out2 main_out main main_tap VSS sg13_lv_nmos w=2u l=0.13u
+* in power-down the middle is left to leakage between two off switches whose far ends (VCM on its
+* clamp, main_tap through its resistor) both stand at VSS; holding it at VDD there would leak into VCM
 xmain_hold1 main_hold PD VDD VDD sg13_lv_pmos w=0.3u l=1u $ holds the middle at VDD while LP
 xmain_hold2 main_out lp_b main_hold VDD sg13_lv_pmos w=0.3u l=1u
 
