@@ -53,12 +53,19 @@ CROSSINGS ?= ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
 crossings: benches/stress_sequence.sp gds
 	$(SIGNOFF) sim sweeps/crossings.toml comp bias_vcm stress --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
-# the whole converter on a near-nyquist sine at the deck's reltol and at 1e-4, side by side, and
-# their codes compared, outside CI (each about 20 to 40 CPU-minutes at tt)
+# the whole converter on a moving input, outside CI: a near-nyquist sine at the four corners of CI
+# and the four crossings, and a second sine (5 periods in 24 samples, -6 dbfs) at ss_cold, all
+# with tran's own options; one run a core, SINE_JOBS runs at once (about 25 to 30 CPU-minutes
+# each), the second sine beside the first SINE_JOBS - 1 corners
+SINE_CORNERS ?= tt,ss_cold,ss_hot,ff_hot,$(CROSSINGS)
+SINE_JOBS ?= 8
 sine: cosim gds $(VENV)/bin/pytest
-	$(SIGNOFF) sim sweeps/crossings.toml sine sine_tight --corner $(CORNER) -j $(JOBS) --out build/sine
-	$(VENV)/bin/python -m reecap.sine compare build/sine/spec/sine/$(CORNER)/sine.csv \
-	    build/sine/spec/sine_tight/$(CORNER)/sine.csv
+	$(SIGNOFF) sim sweeps/crossings.toml sine --corner $(SINE_CORNERS) -j $$(($(SINE_JOBS) - 1)) \
+	    --out build/sine > build/sine.log 2>&1 & first=$$!; \
+	$(SIGNOFF) sim sweeps/crossings.toml sine_second --corner ss_cold --out build/sine_second \
+	    > build/sine_second.log 2>&1 & second=$$!; \
+	wait $$first; status=$$?; wait $$second || status=1; \
+	cat build/sine.log build/sine_second.log; exit $$status
 
 # current into a top plate against its voltage, a table in the run's log, outside CI
 top-leak: gds

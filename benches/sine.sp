@@ -1,4 +1,4 @@
-reecap sine: a coherent near-nyquist sine at -0.5 dbfs, a few dozen conversions
+reecap sine: a coherent sine, near nyquist at -0.5 dbfs unless the bench sets cycles and dbfs, a few dozen conversions
 
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/adc_core.sp
@@ -15,8 +15,9 @@ reecap sine: a coherent near-nyquist sine at -0.5 dbfs, a few dozen conversions
 .param trel = {3*tclk + 1n}
 .param tstop = {trel + (11*samples + 10)*tclk}
 
-* -0.5 dbfs of the +-vref differential full scale
-.param amp = {vref*10**(-0.5/20)}
+* amplitude against the +-vref differential full scale
+.param dbfs = -0.5
+.param amp = {vref*10**(dbfs/20)}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -65,7 +66,11 @@ cdrdy drdy 0 5f
 
 * the same tolerance as tran
 .options reltol=3e-4
-.tran 1n {tstop} uic
+* largest step 200 ps: over a longer step ngspice's newton iteration can fail where the bootstrap's
+* gate discharge or the comparator's regeneration starts after a slow ramp, and the step's retries
+* then restart the kit's psp and rppd models (osdi) from the failed iterate, down to a stop with
+* "timestep too small" (Design failures, "Moving input stopped by Newton retries")
+.tran 1n {tstop} 0 200p uic
 
 .control
 set xtrtol=7

@@ -34,7 +34,7 @@ rinn inn_source vinn 100
 * 30 cycles, released just after a rising clock edge
 * 50 ps edges, so that the controller's outputs change after an edge has ended: they follow
 * the first time point past a bridge's threshold by 20 ps, which put them within femtoseconds
-* of the end of a 100 ps edge, where ngspice fell to femtosecond steps (doc/failures.rst)
+* of the end of a 100 ps edge, where ngspice fell to femtosecond steps (Design failures)
 vclk clk_source 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 rclk clk_source clk 100
 vpd pd_source 0 pwl(0 {vdd} {trel1} {vdd} {trel1+50p} 0 {tpd} 0 {tpd+50p} {vdd} {trel2} {vdd} {trel2+50p} 0)
@@ -66,9 +66,13 @@ cdrdy drdy 0 5f
 
 * 3e-4 in place of the configuration's 1e-4, as in tran: 8.2 against 13 minutes at tt, with the
 * same wake time and codes, VCM's error 0.5104 against 0.5112 % and the power-down current
-* 0.02431 against 0.02447 uA (doc/corner_runs.rst, CPU time of the benches at tt)
+* 0.02431 against 0.02447 uA (Runs outside CI, "CPU time of the benches at tt")
 .options reltol=3e-4
-.tran 1n {tstop} uic
+* largest step 200 ps: over a longer step ngspice's newton iteration can fail where the bootstrap's
+* gate discharge or the comparator's regeneration starts after a slow ramp, and the step's retries
+* then restart the kit's psp and rppd models (osdi) from the failed iterate, down to a stop with
+* "timestep too small" (Design failures, "Moving input stopped by Newton retries")
+.tran 1n {tstop} 0 200p uic
 
 .control
 * the bridges make ngspice drop trtol to 1, which slows the run severalfold;

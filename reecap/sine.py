@@ -2,21 +2,28 @@
 
 The deck is benches/sine.sp behind the corner's header and the cells' netlist, written and run by the
 tran bench's own deck writer. The bench fails when ngspice stops early or converts fewer codes than
-the record holds; its SNDR comes from a few dozen codes and is only a rough figure.
+the record holds. Beside the record's SINAD it prints an ideal quantiser's on the same samples: the
+source's differential value at each code's sampling edge (TRK's fall), quantised to
+floor(512 vdiff / vref + 512). A record of a few dozen codes gives only a rough figure either way.
 
 `--reltol VALUE` runs the same deck with its one .options reltol line set to VALUE, so that the
-deck's own tolerance can be compared with another on the same input; `compare A B` prints where two
-runs' sine.csv records differ.
+deck's own tolerance can be compared with another on the same input; `--samples M`, `--cycles N`
+and `--dbfs X` set the record's length, its input frequency (N periods in the record) and amplitude. `compare A B` prints where
+two runs' sine.csv records differ.
 """
 
 import re
 import resource
 import sys
+from math import gcd
 from pathlib import Path
 
-from .bench import BenchError, emit, environment_value, load, main_guard, run_folder, signal
-from .codes import read_codes
+import numpy as np
+
+from .bench import BenchError, crossings, emit, environment_value, load, main_guard, run_folder, signal
+from .codes import ideal_code, read_codes
 from .spectrum import sndr_db
+from .tran import code_edges
 from .tran_bench import ROOT, environment_path, run_ngspice, write_deck
 
 BENCH = ROOT / "benches" / "sine.sp"
@@ -29,6 +36,31 @@ def deck_integer(text, name):
     if len(found) != 1:
         raise BenchError(f"the deck must set .param {name} to an integer once, found {len(found)}")
     return int(found[0])
+
+
+def deck_number(text, name):
+    """A numeric .param of the deck, set once."""
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BenchError(f"the deck must set .param {name} to a number once, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"the deck's {name} {found[0]!r} is not a number") from None
+
+
+def set_param(deck, name, value):
+    """Set the written deck's one .param line of name to value, in place."""
+    text = deck.read_text()
+    deck_number(text, name)
+    deck.write_text(re.sub(rf"^\.param\s+{name}\s*=.*$", f".param {name} = {value:g}", text,
+                           flags=re.MULTILINE | re.IGNORECASE))
+
+
+def check_coherent(samples, cycles):
+    """A record whose codes fall on `samples` distinct phases of the sine."""
+    if not 1 <= cycles < samples / 2 or gcd(samples, cycles) != 1:
+        raise BenchError(f"{cycles} periods in {samples} samples is not a coherent record")
 
 
 def stopped_early(log_text):
@@ -62,15 +94,17 @@ def set_reltol(deck, value):
 
 
 def read_record(path):
-    """Cycle count and codes of a sine.csv record."""
+    """Cycle count and codes of a sine.csv record (rows of sample, code and ideal code)."""
     lines = Path(path).read_text().split()
     if not lines or not lines[0].startswith("cycles,"):
         raise BenchError(f"{path} does not start with its cycle count")
     cycles = int(lines[0].split(",")[1])
     rows = [line.split(",") for line in lines[1:]]
-    if [int(k) for k, _ in rows] != list(range(len(rows))):
+    if any(len(row) != 3 for row in rows):
+        raise BenchError(f"{path}: each row must hold a sample, its code and the ideal code")
+    if [int(row[0]) for row in rows] != list(range(len(rows))):
         raise BenchError(f"{path}: samples are not numbered 0, 1, 2, ...")
-    return cycles, [int(code) for _, code in rows]
+    return cycles, [int(row[1]) for row in rows]
 
 
 def compare(first, second):
@@ -96,17 +130,23 @@ def record(codes, samples):
 
 
 def options(arguments):
-    """The --reltol value, if given, and the arguments left for run_folder."""
-    if "--reltol" not in arguments:
-        return None, arguments
-    at = arguments.index("--reltol")
-    if at + 1 >= len(arguments):
-        raise BenchError("--reltol needs a value")
-    try:
-        value = float(arguments[at + 1])
-    except ValueError:
-        raise BenchError(f"--reltol: {arguments[at + 1]!r} is not a number") from None
-    return value, arguments[:at] + arguments[at + 2:]
+    """The values of --reltol, --samples, --cycles and --dbfs that are given, and the arguments left for
+    run_folder."""
+    kinds = {"--reltol": float, "--samples": int, "--cycles": int, "--dbfs": float}
+    given = {}
+    rest = list(arguments)
+    for flag, kind in kinds.items():
+        if flag not in rest:
+            continue
+        at = rest.index(flag)
+        if at + 1 >= len(rest):
+            raise BenchError(f"{flag} needs a value")
+        try:
+            given[flag[2:]] = kind(rest[at + 1])
+        except ValueError:
+            raise BenchError(f"{flag}: {rest[at + 1]!r} is not a number of its kind") from None
+        del rest[at:at + 2]
+    return given, rest
 
 
 def main():
@@ -115,41 +155,58 @@ def main():
             raise BenchError("compare needs two sine.csv files")
         compare(sys.argv[2], sys.argv[3])
         return
-    reltol, sys.argv[1:] = options(sys.argv[1:])
+    given, sys.argv[1:] = options(sys.argv[1:])
     folder = run_folder()
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     vdd = environment_value("SIGNOFF_VDD")
-    text = BENCH.read_text()
-    samples = deck_integer(text, "samples")
-    cycles = deck_integer(text, "cycles")
+    vref = environment_value("SIGNOFF_VREF")
 
     deck = write_deck(folder, header, netlist, bench=BENCH)
-    if reltol is not None:
-        set_reltol(deck, reltol)
-    log = run_ngspice(deck)
+    if "reltol" in given:
+        set_reltol(deck, given["reltol"])
+    for name in ("samples", "cycles", "dbfs"):
+        if name in given:
+            set_param(deck, name, given[name])
+    text = deck.read_text()
+    samples = deck_integer(text, "samples")
+    cycles = deck_integer(text, "cycles")
+    check_coherent(samples, cycles)
+    print(f"record: {cycles} periods in {samples} samples at {deck_number(text, 'dbfs'):g} dBFS")
+
+    try:
+        log = run_ngspice(deck)
+    finally:
+        # a stop is named before any error line that follows it in the log
+        log_path = deck.parent / "ngspice.log"
+        stops = stopped_early(log_path.read_text(errors="replace")) if log_path.is_file() else []
+        if stops:
+            vectors = load(folder, "sine.raw") if (folder / "sine.raw").is_file() else None
+            end = f" at {vectors['time'][-1]:.4e} s" if vectors is not None else ""
+            raise BenchError(f"ngspice stopped early{end}: {stops[0]} (see {log_path})")
     # not a figure: the name = number form is kept for figures
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
-    print(f"ngspice took {cpu:.1f} CPU-minutes at reltol {deck_reltol(deck.read_text()):g}")
-    stops = stopped_early(log.read_text(errors="replace"))
-    if stops:
-        vectors = load(folder, "sine.raw") if (folder / "sine.raw").is_file() else None
-        end = f" at {vectors['time'][-1]:.4e} s" if vectors is not None else ""
-        raise BenchError(f"ngspice stopped early{end}: {stops[0]} (see {log})")
+    print(f"ngspice took {cpu:.1f} CPU-minutes at reltol {deck_reltol(text):g}")
 
     vectors = load(folder, "sine.raw")
+    time = vectors["time"]
     bits = [signal(vectors, f"dout{i}") for i in range(10)]
-    _, codes = read_codes(vectors["time"], bits, signal(vectors, "drdy"), vdd)
+    read_times, codes = read_codes(time, bits, signal(vectors, "drdy"), vdd)
     emit("conversions", len(codes))
     kept = record(codes, samples)
+    edges = crossings(time, signal(vectors, "xadc.trk"), vdd / 2, rising=False)
+    vin = signal(vectors, "inp_source") - signal(vectors, "inn_source")
+    at = code_edges(edges, record(read_times, samples))
+    ideal = ideal_code(np.interp(at, time, vin), vref)
     with open(folder / "sine.csv", "w") as out:
         out.write(f"cycles,{cycles}\n")
-        out.writelines(f"{k},{int(c)}\n" for k, c in enumerate(kept))
-    print("sample  code")
-    for k, code in enumerate(kept):
-        print(f"{k:6d}  {int(code):4d}")
+        out.writelines(f"{k},{int(c)},{int(i)}\n" for k, (c, i) in enumerate(zip(kept, ideal)))
+    print("sample  code  ideal")
+    for k, (code, target) in enumerate(zip(kept, ideal)):
+        print(f"{k:6d}  {int(code):4d}  {int(target):5d}")
     # rough: a record this short leaves a few bins of noise and distortion
     emit("sndr_short_db", sndr_db(kept, cycles))
+    emit("sndr_ideal_db", sndr_db(ideal, cycles))
 
 
 if __name__ == "__main__":

@@ -17,14 +17,21 @@ BRIDGED = ["xadc.trk", "xadc.cmpen", "xadc.pda", "xadc.wake", "xadc.biasoff", "x
            "xadc.bn0", "xadc.bn9", "drdy"] + [f"dout{i}" for i in range(10)]
 
 
-def sampled_inputs(time, vin, sampling_edges, read_times):
-    """Differential input at the sampling edge of each code, checked to be flat around it."""
-    values = []
+def code_edges(sampling_edges, read_times):
+    """The sampling edge of each code: the last edge more than five clock periods before its read."""
+    edges = []
     for read in read_times:
         earlier = sampling_edges[sampling_edges < read - 5 * CLOCK_PERIOD]
         if not len(earlier):
             raise BenchError(f"code read at {read:.3e} s has no sampling edge before it")
-        edge = earlier[-1]
+        edges.append(earlier[-1])
+    return np.array(edges)
+
+
+def sampled_inputs(time, vin, sampling_edges, read_times):
+    """Differential input at the sampling edge of each code, checked to be flat around it."""
+    values = []
+    for edge in code_edges(sampling_edges, read_times):
         level = np.interp(edge, time, vin)
         before = np.interp(edge - 2 * CLOCK_PERIOD, time, vin)
         if abs(level - before) > 1e-4:

@@ -1,8 +1,8 @@
 import pytest
 
 from reecap.bench import BenchError
-from reecap.sine import (BENCH, compare, deck_integer, deck_reltol, options, read_record, record,
-                         set_reltol, stopped_early)
+from reecap.sine import (BENCH, check_coherent, compare, deck_integer, deck_number, deck_reltol,
+                         options, read_record, record, set_param, set_reltol, stopped_early)
 
 
 def test_bench_deck_sizes_its_record_once():
@@ -10,6 +10,7 @@ def test_bench_deck_sizes_its_record_once():
     assert deck_integer(text, "samples") == 24
     assert deck_integer(text, "cycles") == 11
     assert deck_reltol(text) == pytest.approx(3e-4)
+    assert deck_number(text, "dbfs") == pytest.approx(-0.5)
 
 
 def test_repeated_or_missing_param_fails():
@@ -47,14 +48,39 @@ def test_reltol_needs_one_options_line(tmp_path):
         set_reltol(deck, 0.1)
 
 
-def test_reltol_option_is_taken_out_of_the_arguments():
-    assert options(["/tmp/run"]) == (None, ["/tmp/run"])
-    value, rest = options(["--reltol", "1e-4", "/tmp/run"])
-    assert value == pytest.approx(1e-4) and rest == ["/tmp/run"]
+def test_options_are_taken_out_of_the_arguments():
+    assert options(["/tmp/run"]) == ({}, ["/tmp/run"])
+    given, rest = options(["--reltol", "1e-4", "/tmp/run"])
+    assert given == {"reltol": pytest.approx(1e-4)} and rest == ["/tmp/run"]
+    given, rest = options(["--cycles", "5", "/tmp/run", "--dbfs", "-6"])
+    assert given == {"cycles": 5, "dbfs": pytest.approx(-6.0)} and rest == ["/tmp/run"]
     with pytest.raises(BenchError):
         options(["--reltol"])
     with pytest.raises(BenchError):
         options(["--reltol", "tight"])
+    with pytest.raises(BenchError):
+        options(["--cycles", "5.5"])
+
+
+def test_params_set_in_the_written_deck(tmp_path):
+    deck = tmp_path / "sine_adc.sp"
+    deck.write_text("title\n.param cycles = 11\n.param dbfs = -0.5\n.param amp = {vref*10**(dbfs/20)}\n")
+    set_param(deck, "cycles", 5)
+    set_param(deck, "dbfs", -6)
+    text = deck.read_text()
+    assert deck_integer(text, "cycles") == 5
+    assert deck_number(text, "dbfs") == pytest.approx(-6)
+    assert ".param amp = {vref*10**(dbfs/20)}" in text
+    with pytest.raises(BenchError):
+        set_param(deck, "samples", 32)
+
+
+def test_record_must_be_coherent():
+    check_coherent(24, 11)
+    check_coherent(24, 5)
+    for cycles in (6, 12, 0):
+        with pytest.raises(BenchError):
+            check_coherent(24, cycles)
 
 
 def test_record_keeps_the_last_codes():
@@ -64,7 +90,7 @@ def test_record_keeps_the_last_codes():
 
 
 def write_record(path, cycles, codes):
-    path.write_text(f"cycles,{cycles}\n" + "".join(f"{k},{c}\n" for k, c in enumerate(codes)))
+    path.write_text(f"cycles,{cycles}\n" + "".join(f"{k},{c},{c}\n" for k, c in enumerate(codes)))
     return path
 
 
@@ -90,3 +116,6 @@ def test_compare_refuses_other_records(tmp_path):
     (tmp_path / "d.csv").write_text("0,755\n")
     with pytest.raises(BenchError):
         read_record(tmp_path / "d.csv")
+    (tmp_path / "e.csv").write_text("cycles,11\n0,755\n")
+    with pytest.raises(BenchError):
+        read_record(tmp_path / "e.csv")
