@@ -332,3 +332,15 @@ were found while building and running the design, not by the review.
      - tran (row model_agreement)
      - met: model_err_lsb 1 at every corner (clean-clone CI at 4050fd5); a decoupled VREF on the user's chip would need the
        frame's average instead
+   * - B7
+     - Found on a moving input: whole-converter decks with tran's options stopped with "Timestep too
+       small" at ss_cold, at the bootstrap's turn-off with an input near 1 V or in the comparator's
+       regeneration. A step of up to 1 ns that reaches into such an event fails Newton's iteration,
+       and ngspice retries it from the failed iterate for the kit's OSDI models, down to its
+       smallest step. tran, wake and lp share the hazard on inputs they do not convert.
+     - serious for the benches
+     - The largest step is 200 ps in tran, wake, lp and sine (stress steps 100 ps at most); no
+       tolerance changed (Design failures, "Moving input stopped by Newton retries").
+     - sine and sine_second (``make sine``: four corners of CI, four crossings, a second sine at
+       ss_cold); dc_high at ss_cold; tran, wake and lp in CI
+     - mended: to be filled from make sine

@@ -530,7 +530,74 @@ and the controller's outputs change at least 55 ps after the edge starts, after 
 warning "XSPICE time is behind vtime" no longer appears (20 times with 100 ps edges), and the 24
 codes at tt are those of the 100 ps deck at both tolerances. At 1e-4 two steps still fell to 16 and
 28 fs, 56 and 59 ps into an edge where the outputs change, so the margin is wider but not without
-limit. tran and wake keep their 100 ps edges, and with them the same hazard.
+limit. tran and wake keep their 100 ps edges, and with them the same hazard. The later stops on a moving input
+came from another cause, which the next note records.
+
+Moving input stopped by Newton retries
+--------------------------------------
+What failed. Whole-converter decks with tran's options (reltol 3e-4, xtrtol 7, 50 ps clock and PD
+edges) and ngspice's largest step of 1 ns stopped with "Timestep too small" at ss_cold, every one
+with a last step of 1.25e-21 s. Runs on the circuits of d9ece0a, each alone in its folder (``signoff
+sim sweeps/crossings.toml BENCH --corner ss_cold``; the variants through the sine bench's
+``--samples``, ``--cycles`` and ``--dbfs``):
+
+- sine_tight (reltol 1e-4): stopped at 11.3882 µs, naming the P bootstrap's isolbox diode (dinner);
+- the sine deck with 12 periods in 25 samples at -0.5 and at 0 dBFS, and with 10 in 21 at -0.5 and
+  at -0.1 dBFS: stopped at 6.5128, 6.0128, 4.5128 and 3.2986 µs, naming the P bootstrap's isolbox
+  diodes (dinner, dinrevl);
+- the sine bench itself (11 in 24 at -0.5 dBFS, on d9ece0a and on ac7961b), at 0 and at -0.1 dBFS,
+  and at tt, ss_hot and ff_hot, ran to its end, as did sine_tight at ss_hot;
+- a short deck, now benches/dc_high.sp: the same converter at a dc input. At +0.90 V it stopped at
+  0.5715 µs, at +0.905, +0.92, +0.96 and +0.98 V at 1.0256, 2.0128, 1.5128 and 2.5128 µs; at
+  +0.895, +0.944 and +0.99 V it converted its 60 cycles. Each stop repeats to the same time point
+  when the deck is run again.
+
+Where. Every stop came at one of two events, after accepted steps of 0.2 to 0.6 ns that were
+growing; in none of them did the step collapse before the stop (no accepted step under 5 ps in the
+last 40 points, and the last one 0.23 to 0.60 ns). (A) 12.76 to 12.80 ns after the rising edge that ends a frame's track, with one
+input at 0.95 to 0.995 V: the bootstrap's X, rising slowly through its weak pull-up, reaches the
+threshold of xdischarge, which starts to discharge GATE and, through xconnect, the boost
+capacitor's top plate. (B) 1.8 to 3.4 ns after CLK falls, as the comparator regenerates (at the
+sine_tight stop the top plates stood 0.75 mV apart). Each event starts at the end of a slow ramp,
+where the truncation control has let the step grow.
+
+Cause. The step that reached into the event failed Newton's iteration; ngspice cut it by 8 and
+retried, and every retry failed, down to its smallest step (1e-11 of the largest, 1e-20 s), whose
+cut by 8 is the 1.25e-21 s of every stop. A retry at 1e-20 s that started from the last accepted
+solution would hold every node with capacitance where it was and converge at once. These retries
+did not start there: the kit's PSP MOSFETs and rppd resistors are OSDI models, and ngspice evaluates
+an OSDI model at the previous Newton iterate (its OSDI load reads the previous solution vector),
+also in the first iteration of a retried step, where its built-in diode starts from a prediction
+out of its accepted states (ngspice's source of osdiload.c and dioload.c, read for this). The failed
+attempt's iterates were wild: r3_cmc's warning "V(i1,c) voltage is greater than specified by vmax"
+(its default vmax is 9.9e9 V) came for rppd resistors across the converter, in the comparator's
+phases, both bootstraps and vcm_gen, in the logs of stopped runs. The device that ngspice names is
+the last junction whose voltage limiting fired on those iterates: with the bootstrap's isolbox
+taken out, the dc deck at +0.90 V stopped at 0.5132 µs, at event (A) where it had stopped at (B)
+with it, naming a DAC driver's isolbox.
+
+Not the cause, by what was run. The candidates named with the issue: breakpoint spacing (no
+breakpoint lay near a stop, and the steps before were 0.2 to 0.6 ns); an event of the bridges or of
+d_cosim (the controller's outputs change only after rising edges: at (A) no bridged signal changes,
+and at (B) the comparator's crossing enters d_cosim without changing any output); the diode's inner
+node without capacitance (taking the isolbox out moved the name, not the stop). Nor did these remove
+it: reltol 1e-4 (sine_tight stopped); method=trap (the dc deck at +0.90 and +0.96 V stopped at 1.0127
+and 1.1626 µs); KLU (the 10-in-21, -0.1 dBFS deck stopped at 6.51279 µs, at the same event as the
+25-sample deck); 1000 Newton iterations in place of 100 (the same deck ran past 3.2986 µs and stopped
+at 6.51279 µs; the dc deck at +0.96 V, whose time points were the same up to 0.7517 µs, stopped at
+1.0128 µs). A 5 fF capacitor on the bootstrap's x_mid took away (A) at +0.92 and +0.96 V but not (B)
+(+0.96 V stopped at 2.7517 µs, +0.98 V at 0.7534 µs).
+
+Fix. The largest step is 200 ps in tran, wake, lp, sine and dc_high (stress already steps 100 ps at
+most), so that no step reaches into one of these events from its slow start; the truncation control
+then resolves each event in the short steps it takes in every cycle that never stopped. No tolerance
+changed. With it the four stopped sine variants converted their whole records (96758, 96814, 81973
+and 81968 time points; the sine bench's 24-sample record took about 52000 at 1 ns), and the dc deck at +0.90, +0.905 and +0.96 V its
+60 cycles (20651, 20613 and 20655 points), in 548 to 560 s of CPU against 459 s for the same deck at
++0.944 V with 1 ns steps, run side by side. dc_high at ss_cold with a largest step of 1 ns stops at
+0.5715 µs (``signoff sim`` of the deck with ``0 200p`` taken out of its .tran line) and with 200 ps
+converts its 60 cycles. What stays is ngspice's restart of OSDI models from a failed iterate: a step
+that fails Newton for another reason would meet it again.
 
 RTL bench waited hours of simulated time for a change of LP
 -----------------------------------------------------------

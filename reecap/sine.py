@@ -38,15 +38,20 @@ def deck_integer(text, name):
     return int(found[0])
 
 
-def deck_number(text, name):
-    """A numeric .param of the deck, set once."""
-    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE | re.IGNORECASE)
+def one_number(pattern, text, what):
+    """The number that the deck's one line matching pattern sets."""
+    found = re.findall(pattern, text, flags=re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
-        raise BenchError(f"the deck must set .param {name} to a number once, found {len(found)}")
+        raise BenchError(f"the deck must set {what} in one line, found {len(found)}")
     try:
         return float(found[0])
     except ValueError:
-        raise BenchError(f"the deck's {name} {found[0]!r} is not a number") from None
+        raise BenchError(f"the deck's {what} {found[0]!r} is not a number") from None
+
+
+def deck_number(text, name):
+    """A numeric .param of the deck, set once."""
+    return one_number(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, f".param {name}")
 
 
 def set_param(deck, name, value):
@@ -74,13 +79,7 @@ RELTOL = r"^\.options\s+reltol\s*=\s*(\S+)\s*$"
 
 def deck_reltol(text):
     """The value of the deck's one .options reltol line."""
-    found = re.findall(RELTOL, text, flags=re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise BenchError(f"the deck must set reltol in one .options line, found {len(found)}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise BenchError(f"the deck's reltol {found[0]!r} is not a number") from None
+    return one_number(RELTOL, text, "reltol")
 
 
 def set_reltol(deck, value):
