@@ -80,11 +80,11 @@ cdrdy drdy 0 5f
 
 * 3e-4 in place of the configuration's 1e-4 cuts about a third of the time points
 .options reltol=3e-4
-* largest step 200 ps: over a longer step ngspice's newton iteration can fail where the bootstrap's
-* gate discharge or the comparator's regeneration starts after a slow ramp, and the step's retries
-* then restart the kit's psp and rppd models (osdi) from the failed iterate, down to a stop with
-* "timestep too small" (Design failures, "Moving input stopped by Newton retries")
-.tran 1n {tstop} 0 200p uic
+* largest step 1 ns: a step this long can fail newton's iteration where the bootstrap's gate
+* discharge or the comparator's regeneration starts after a slow ramp, and its retries then restart
+* the kit's osdi models from the failed iterate, down to a stop (Design failures, "Moving input
+* stopped by Newton retries"); the 200 ps of the sine bench doubled this bench's time, over CI's budget
+.tran 1n {tstop} uic
 
 .control
 * the bridges make ngspice drop trtol to 1, which slows the run severalfold;

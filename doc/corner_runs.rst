@@ -328,16 +328,115 @@ Whole converter on a near-Nyquist sine
 
 tran converts eight DC levels. The sine bench converts a moving input, a coherent sine of 11
 periods in 24 conversions (about 917 kHz at 2 MS/s) at -0.5 dBFS, through tran's deck writer and
-with tran's options (reltol 3e-4, xtrtol 7). Its twin sine_tight runs the same deck with reltol set
-to the configuration's 1e-4. Either fails when ngspice stops early or converts fewer than 24 codes.
-``make sine`` runs both at ``CORNER`` and compares their codes:
+with tran's options (reltol 3e-4, xtrtol 7, 50 ps edges and, since e92a3a6, a largest step of
+200 ps). sine_second converts 5 periods in 24 conversions (about 417 kHz) at -6 dBFS. Either fails
+when ngspice stops early or converts fewer than 24 codes, and prints its record's SINAD
+(sndr_short_db) beside that of an ideal quantiser on the same samples (sndr_ideal_db): the source's
+differential value at each code's sampling edge, TRK's fall, quantised to floor(512 Vdiff/VREF +
+512). A record of 24 codes leaves only a few bins of noise, so both figures are rough.
+
+Sine runs at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sine SINE_JOBS=9`` at commit e92a3a6, nine runs side by side on the 8 cores (one ngspice
+thread each), with dc_high twice and sine_tight at ss_cold beside them for part of the time:
 
 .. code-block:: sh
 
-   signoff sim sweeps/crossings.toml sine sine_tight --corner tt -j 2 --out build/sine
-   python -m reecap.sine compare build/sine/spec/sine/tt/sine.csv \
-       build/sine/spec/sine_tight/tt/sine.csv
+   signoff sim sweeps/crossings.toml sine \
+       --corner tt,ss_cold,ss_hot,ff_hot,ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs -j 8 --out build/sine
+   signoff sim sweeps/crossings.toml sine_second --corner ss_cold --out build/sine_second
 
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Codes
+     - sndr_short_db
+     - Ideal quantiser
+     - Time points
+     - ngspice CPU time
+   * - sine
+     - tt
+     - 24 of 24
+     - 62.11
+     - 63.36
+     - 95628
+     - 47.2 min
+   * - sine
+     - ss_cold
+     - 24 of 24
+     - 62.00
+     - 63.36
+     - 93132
+     - 46.0 min
+   * - sine
+     - ss_hot
+     - 24 of 24
+     - 60.96
+     - 63.36
+     - 91221
+     - 44.9 min
+   * - sine
+     - ff_hot
+     - 24 of 24
+     - 61.15
+     - 63.36
+     - 95849
+     - 48.9 min
+   * - sine
+     - ss_cold_high
+     - SS_COLD_HIGH_CODES
+     - SS_COLD_HIGH_SNDR
+     - SS_COLD_HIGH_IDEAL
+     - SS_COLD_HIGH_ROWS
+     - SS_COLD_HIGH_CPU
+   * - sine
+     - ff_hot_low
+     - 24 of 24
+     - 60.00
+     - 63.36
+     - 92021
+     - 45.5 min
+   * - sine
+     - ss_hot_bcs
+     - 24 of 24
+     - 60.28
+     - 63.36
+     - 91425
+     - 44.4 min
+   * - sine
+     - ff_cold_wcs
+     - 24 of 24
+     - 60.11
+     - 63.36
+     - 97905
+     - 49.1 min
+   * - sine_second
+     - ss_cold
+     - 24 of 24
+     - 56.92
+     - 57.34
+     - 93032
+     - 46.0 min
+
+SS_COLD_HIGH_NOTE
+
+The ideal quantiser's figure is the same at every corner: the source and the sampling edges are the
+same to well under a code. The records sit 1.2 to 3.4 dB under it, the 417 kHz record 0.4 dB; a
+record of 24 codes is too short to tell distortion from noise, which the model's 4096-sample
+records and the sndr rows do. At 1 ns largest step, on d9ece0a, the sine bench itself (11 in 24 at
+-0.5 dBFS) also ran through at tt, ss_cold, ss_hot and ff_hot (52498, 52019, 49768 and 52893 time
+points), while variants of it stopped at ss_cold (Design failures, "Moving input stopped by Newton
+retries"); the same 24-sample record at ss_cold took 32.0 to 33.5 CPU-minutes at 1 ns, in runs side
+by side with others, against 46.0 at 200 ps.
+
+Earlier sine runs
+~~~~~~~~~~~~~~~~~
+
+Before e92a3a6 ``make sine`` ran the sine bench and sine_tight, the same deck with reltol set to the
+configuration's 1e-4, at ``CORNER`` and compared their codes (``python -m reecap.sine compare``).
 The runs below were made one bench at a time (``signoff sim sweeps/crossings.toml sine --corner
 tt -j 1``, and likewise for sine_tight and for ss_cold), with other work on the machine beside them.
 The 50 ps rows are the bench at commit 071f71e. The 100 ps rows are the deck as first written, with

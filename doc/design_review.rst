@@ -343,4 +343,7 @@ were found while building and running the design, not by the review.
        tolerance changed (Design failures, "Moving input stopped by Newton retries").
      - sine and sine_second (``make sine``: four corners of CI, four crossings, a second sine at
        ss_cold); dc_high at ss_cold; tran, wake and lp in CI
-     - mended: to be filled from make sine
+     - mended on the benches' inputs and on the sines: the eight corners' sine runs that ended
+       converted all 24 codes, as did sine_second at ss_cold (make sine at e92a3a6); dc_high at
+       ss_cold converts its 60 cycles, and stops at 0.5715 us with a 1 ns largest step. Open: the
+       step costs CI time (CI_TIME_NOTE)
