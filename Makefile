@@ -55,7 +55,7 @@ crossings: benches/stress_sequence.sp gds
 
 # the whole converter on a moving input, outside CI: a near-nyquist sine at the four corners of CI
 # and the four crossings, and a second sine (5 periods in 24 samples, -6 dbfs) at ss_cold, all
-# with tran's own options; one run a core, SINE_JOBS runs at once (about 45 to 50 CPU-minutes
+# with tran's tolerances and a largest step of 200 ps; one run a core, SINE_JOBS runs at once (about 45 to 50 CPU-minutes
 # each), the second sine beside the first SINE_JOBS - 1 corners
 SINE_CORNERS ?= tt,ss_cold,ss_hot,ff_hot,$(CROSSINGS)
 SINE_JOBS ?= 8

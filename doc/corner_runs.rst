@@ -328,8 +328,9 @@ Whole converter on a near-Nyquist sine
 
 tran converts eight DC levels. The sine bench converts a moving input, a coherent sine of 11
 periods in 24 conversions (about 917 kHz at 2 MS/s) at -0.5 dBFS, through tran's deck writer and
-with tran's options (reltol 3e-4, xtrtol 7, 50 ps edges and, since e92a3a6, a largest step of
-200 ps). sine_second converts 5 periods in 24 conversions (about 417 kHz) at -6 dBFS. Either fails
+with tran's tolerances and edges (reltol 3e-4, xtrtol 7, 50 ps) and, since e92a3a6, a largest
+step of 200 ps where tran keeps 1 ns (Design failures, "Moving input stopped by Newton retries":
+tran at 200 ps took twice its CI time). sine_second converts 5 periods in 24 conversions (about 417 kHz) at -6 dBFS. Either fails
 when ngspice stops early or converts fewer than 24 codes, and prints its record's SINAD
 (sndr_short_db) beside that of an ideal quantiser on the same samples (sndr_ideal_db): the source's
 differential value at each code's sampling edge, TRK's fall, quantised to floor(512 Vdiff/VREF +
@@ -387,11 +388,11 @@ thread each), with dc_high twice and sine_tight at ss_cold beside them for part 
      - 48.9 min
    * - sine
      - ss_cold_high
-     - SS_COLD_HIGH_CODES
-     - SS_COLD_HIGH_SNDR
-     - SS_COLD_HIGH_IDEAL
-     - SS_COLD_HIGH_ROWS
-     - SS_COLD_HIGH_CPU
+     - not finished
+     - -
+     - -
+     - -
+     - over 60 min
    * - sine
      - ff_hot_low
      - 24 of 24
@@ -421,7 +422,11 @@ thread each), with dc_high twice and sine_tight at ss_cold beside them for part 
      - 93032
      - 46.0 min
 
-SS_COLD_HIGH_NOTE
+The ss_cold_high run did not end: signoff stopped it at the bench's time-out, then 60 minutes,
+with nine runs on the 8 cores; its log holds no stop. The time-out is now 120 minutes. The run
+again alone (``signoff sim sweeps/crossings.toml sine --corner ss_cold_high``), beside a clean-clone
+CI run, was stopped unfinished after 32 CPU-minutes, with no stop in its log, to leave the cores to
+CI, so the sine at ss_cold_high is not yet shown to convert its record.
 
 The ideal quantiser's figure is the same at every corner: the source and the sampling edges are the
 same to well under a code. The records sit 1.2 to 3.4 dB under it, the 417 kHz record 0.4 dB; a

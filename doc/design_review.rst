@@ -339,11 +339,13 @@ were found while building and running the design, not by the review.
        and ngspice retries it from the failed iterate for the kit's OSDI models, down to its
        smallest step. tran, wake and lp share the hazard on inputs they do not convert.
      - serious for the benches
-     - The largest step is 200 ps in tran, wake, lp and sine (stress steps 100 ps at most); no
-       tolerance changed (Design failures, "Moving input stopped by Newton retries").
+     - The largest step is 200 ps in the sine benches and dc_high (stress steps 100 ps at most);
+       no tolerance changed (Design failures, "Moving input stopped by Newton retries"). tran, wake
+       and lp keep 1 ns: at 200 ps tran took 24 minutes a corner and wake 18 in a clean-clone CI run
+       (1c0bb4a, stopped), over CI's budget.
      - sine and sine_second (``make sine``: four corners of CI, four crossings, a second sine at
-       ss_cold); dc_high at ss_cold; tran, wake and lp in CI
-     - mended on the benches' inputs and on the sines: the eight corners' sine runs that ended
-       converted all 24 codes, as did sine_second at ss_cold (make sine at e92a3a6); dc_high at
-       ss_cold converts its 60 cycles, and stops at 0.5715 us with a 1 ns largest step. Open: the
-       step costs CI time (CI_TIME_NOTE)
+       ss_cold); dc_high at ss_cold
+     - open for tran, wake and lp, which convert their own inputs at 1 ns; mended on the sines:
+       seven of the eight corners' sine runs converted all 24 codes, as did sine_second at
+       ss_cold (make sine at e92a3a6); the ss_cold_high run did not end within this record;
+       dc_high at ss_cold converts its 60 cycles, and stops at 0.5715 us with a 1 ns largest step

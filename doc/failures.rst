@@ -588,16 +588,24 @@ at 6.51279 µs; the dc deck at +0.96 V, whose time points were the same up to 0.
 1.0128 µs). A 5 fF capacitor on the bootstrap's x_mid took away (A) at +0.92 and +0.96 V but not (B)
 (+0.96 V stopped at 2.7517 µs, +0.98 V at 0.7534 µs).
 
-Fix. The largest step is 200 ps in tran, wake, lp, sine and dc_high (stress already steps 100 ps at
-most), so that no step reaches into one of these events from its slow start; the truncation control
-then resolves each event in the short steps it takes in every cycle that never stopped. No tolerance
-changed. With it the four stopped sine variants converted their whole records (96758, 96814, 81973
-and 81968 time points; the sine bench's 24-sample record took about 52000 at 1 ns), and the dc deck at +0.90, +0.905 and +0.96 V its
-60 cycles (20651, 20613 and 20655 points), in 548 to 560 s of CPU against 459 s for the same deck at
-+0.944 V with 1 ns steps, run side by side. dc_high at ss_cold with a largest step of 1 ns stops at
-0.5715 µs (``signoff sim`` of the deck with ``0 200p`` taken out of its .tran line) and with 200 ps
-converts its 60 cycles. What stays is ngspice's restart of OSDI models from a failed iterate: a step
-that fails Newton for another reason would meet it again.
+Fix, in part. The largest step is 200 ps in the sine benches and dc_high, so that no step reaches
+into one of these events from its slow start; the truncation control then resolves each event in
+the short steps it takes in every cycle that never stopped. No tolerance changed. With it the four
+stopped sine variants converted their whole records (96758, 96814, 81973 and 81968 time points; the
+sine bench's 24-sample record took about 52000 at 1 ns), and the dc deck at +0.90, +0.905 and
++0.96 V its 60 cycles (20651, 20613 and 20655 points), in 548 to 560 s of CPU against 459 s for
+the same deck at +0.944 V with 1 ns steps, run side by side. dc_high at ss_cold with a largest step
+of 1 ns stops at 0.5715 µs (``signoff sim`` of the deck with ``0 200p`` taken out of its .tran line)
+and with 200 ps converts its 60 cycles. The sine runs of ``make sine`` are in Runs outside CI.
+
+tran, wake and lp keep 1 ns, and with it the hazard on inputs they do not convert. A clean-clone
+CI run of 1c0bb4a, with 200 ps in all three, was stopped after 28 minutes: tran had taken 24.3
+minutes at ss_hot (12.2 to 12.8 a corner in the last CI runs) and was still running at the other
+corners, and wake had taken 17.2 to 18.8 minutes a corner (7.0 to 7.8), so CI would have passed its
+150 CPU-minutes and likely its ceiling of 180. Open, and for the benches to solve: a bound on the
+step that costs CI little, or a design whose events do not start after a slow ramp. What stays in
+every case is ngspice's restart of OSDI models from a failed iterate: a step that fails Newton for
+another reason would meet it again.
 
 RTL bench waited hours of simulated time for a change of LP
 -----------------------------------------------------------

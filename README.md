@@ -145,7 +145,7 @@ verdicts. Earlier runs and the bench times are in `doc/corner_runs.rst`.
 | `make layout` | draws, extracts, runs comp on the extracted core at tt, measures LU.b and the wide-line spacing, redraws `doc/comp_core_layout.png` |
 | `make offset-corners` | the 40 offset samples at ss_cold and ff_hot, outside CI |
 | `make crossings` | comp, bias_vcm and stress at the crossings of the supply and temperature ranges, outside CI |
-| `make sine` | the whole converter on a near-Nyquist sine at the four corners of CI and the four crossings, and on a second sine (5 periods in 24 samples, -6 dBFS) at ss_cold, with tran's options, one run a core; each prints its record's SINAD beside an ideal quantiser's on the same samples; outside CI, about 45 to 50 CPU-minutes a run |
+| `make sine` | the whole converter on a near-Nyquist sine at the four corners of CI and the four crossings, and on a second sine (5 periods in 24 samples, -6 dBFS) at ss_cold, with tran's tolerances and a largest step of 200 ps (tran's is 1 ns), one run a core; each prints its record's SINAD beside an ideal quantiser's on the same samples; outside CI, about 45 to 50 CPU-minutes a run |
 | `make rtl-bench` | the controller's self-checking bench in Icarus |
 | `make top-leak` | the current into a top plate against its voltage at `CORNER`, outside CI |
 
