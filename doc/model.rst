@@ -68,8 +68,8 @@ The bench
 ---------
 
 ``python3 -m reecap.model`` is the ``model`` command bench. It writes its decks in the run folder
-from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs them in three groups side by side (the
-offset search and noise; the two kick decks; arrays, sampler and reference), prints every
+from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and runs them in five groups side by side (the
+offset search and noise; each kick deck; arrays and sampler; reference), prints every
 parameter as ``parameter NAME: VALUE UNIT``, then runs the model four times with seeds drawn from
 ``SIGNOFF_SEED``:
 

@@ -201,16 +201,25 @@ let high = {SEARCH_SPAN}
 let simulated = 0
 let flips = 0
 let tint = 0
+let step = 0
+* the first step at a largest step of 20 ps, for the integration time; the others at 100 ps, as
+* in the comp_offset bench: at three corners and samples the offsets were those of 20 ps in every
+* step, in half the time (and the integration time 0.4 % shorter)
 repeat {SEARCH_STEPS}
   let middle = (low + high) / 2
   alterparam vdiff = $&middle
   reset
-  tran 20p {CLOCK_EDGE + 12e-9} uic
+  if step = 0
+    tran 20p {CLOCK_EDGE + 12e-9} uic
+  else
+    tran 100p {CLOCK_EDGE + 12e-9} uic
+  end
+  let step = step + 1
   if length(time) > 10
     let simulated = simulated + 1
   end
   * integration time, reset fall to strobe rise after the clock edge
-  if simulated = 1
+  if step = 1
     meas tran trst when v(xcmp.rst)=$&vhalf fall=1 td={CLOCK_EDGE}
     meas tran tstb when v(xcmp.stb)=$&vhalf rise=1 td={CLOCK_EDGE}
     let tint = tstb - trst
@@ -231,7 +240,7 @@ print simulated flips vos tint
 """
 
 
-def kick_deck(header, netlist, p_on_vref):
+def kick_deck(header, netlist, p_on_vref, out="kick.txt"):
     """Differential disturbance of two floating top plates while the comparator integrates.
 
     The P arms on VREF (through their switches and the bench's 200 ohm) and the N arms on VSS,
@@ -279,7 +288,7 @@ ccomp comp 0 10f
 save v(topn) v(topp) v(xcmp.rst) v(xcmp.stb)
 tran 20p {CLOCK_EDGE + 6e-9} uic
 let dv = v(topn) - v(topp)
-wrdata kick.txt dv v(xcmp.rst) v(xcmp.stb)
+wrdata {out} dv v(xcmp.rst) v(xcmp.stb)
 .endc
 .end
 """
@@ -450,20 +459,21 @@ def nominal_header(folder, header):
     return path
 
 
-def kick(folder, header, netlist, vdd):
-    """Mean of the plates' differential disturbance over the integration, each arrangement."""
-    result = {}
-    for name, p_on_vref in (("a", True), ("b", False)):
-        run_deck(folder, f"kick_{name}", kick_deck(header, netlist, p_on_vref))
-        data = read_columns(Path(folder) / "kick.txt", 3)
-        (Path(folder) / "kick.txt").rename(Path(folder) / f"kick_{name}.txt")
-        time, dv, reset, strobe = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-        start = _crossing(time, reset, vdd / 2, rising=False, after=CLOCK_EDGE)
-        stop = _crossing(time, strobe, vdd / 2, rising=True, after=CLOCK_EDGE)
-        before = np.interp(CLOCK_EDGE - 0.2e-9, time, dv)
-        grid = np.linspace(start, stop, 200)
-        result[name] = float(np.mean(np.interp(grid, time, dv)) - before)
-    return {"kick_common": (result["a"] + result["b"]) / 2, "kick_array": (result["a"] - result["b"]) / 2}
+def kick_one(folder, header, netlist, vdd, name):
+    """Mean disturbance of one arrangement: "a" has the P arms on VREF, "b" the N arms."""
+    run_deck(folder, f"kick_{name}", kick_deck(header, netlist, name == "a", f"kick_{name}.txt"))
+    data = read_columns(Path(folder) / f"kick_{name}.txt", 3)
+    time, dv, reset, strobe = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    start = _crossing(time, reset, vdd / 2, rising=False, after=CLOCK_EDGE)
+    stop = _crossing(time, strobe, vdd / 2, rising=True, after=CLOCK_EDGE)
+    before = np.interp(CLOCK_EDGE - 0.2e-9, time, dv)
+    grid = np.linspace(start, stop, 200)
+    return float(np.mean(np.interp(grid, time, dv)) - before)
+
+
+def kick_split(a, b):
+    """The kick's common part and its part per unit of P less N array share on VREF."""
+    return {"kick_common": (a + b) / 2, "kick_array": (a - b) / 2}
 
 
 def comparator(folder, header, netlist):

@@ -75,7 +75,7 @@ def block_parameters(work, header, netlist):
 
     ngspice needs the kit's OSDI models, which signoff's start-up file loads: a command bench gets
     it through SPICE_USERINIT_DIR; elsewhere, point that variable at a signoff run's spice folder.
-    The decks run in three groups side by side, about 13 s; 30 s of CPU time in all.
+    The decks run in five groups side by side.
     """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -87,20 +87,23 @@ def block_parameters(work, header, netlist):
     parameters = {"vref_source": corner["vref"], "r_ref": blocks.VREF_RESISTOR,
                   "temperature": corner["temp"] + 273.15}
 
-    # three groups side by side, each deck of its own files: the offset search is the longest
-    # deck, and a fault reruns this bench at every corner and sample one run after another
+    # five groups side by side, each deck of its own files: a fault reruns this bench at every
+    # corner and sample one run after another, so its time is the longest group's
     def passives():
         found = blocks.arrays(work, header, netlist)
         found.update(blocks.tracking(work, header, netlist))
-        found.update(blocks.reference(work, header, netlist, corner["vdd"]))
         return found
 
-    groups = (passives, lambda: blocks.comparator(work, header, netlist),
-              lambda: blocks.kick(work, header, netlist, corner["vdd"]))
+    groups = (passives, lambda: blocks.reference(work, header, netlist, corner["vdd"]),
+              lambda: blocks.comparator(work, header, netlist),
+              lambda: blocks.kick_one(work, header, netlist, corner["vdd"], "a"),
+              lambda: blocks.kick_one(work, header, netlist, corner["vdd"], "b"))
     with ThreadPoolExecutor(max_workers=len(groups)) as pool:
         running = [pool.submit(group) for group in groups]
-        for job in running:
-            parameters.update(job.result())
+        found = [job.result() for job in running]
+    for group in found[:3]:
+        parameters.update(group)
+    parameters.update(blocks.kick_split(found[3], found[4]))
     return parameters
 
 
