@@ -145,6 +145,12 @@ One run took 29 to 50 s of block simulations and 3 to 6 s of model with three ru
 and other work on the machine. One run at a time (``--corner tt --samples 2 -j 1``, commit
 eb5c988) took 34 and 38 s in all.
 
+With the five groups and the offset search's later steps at 100 ps (commit 8c31a33), one run at a
+time (``--corner tt --samples 3 -j 1``, beside one sine run) took 6.9 to 8.9 s of block simulations
+and 3.2 to 3.6 s of model, 36.5 s for the three, against 11.2 to 15.0 s and 3.0 to 3.9 s, 51.8 s,
+for the three groups of the commit before it run the same way; tt sample 1's parameters were the
+same to every printed digit.
+
 The top-plate leakage at ff_hot is 13.6 nA at 0 V, 1.76 uA at -0.2 V and 15 uA at -0.3 V (the
 NMOS stack's channel from VCM). Without noise, it moves the transition into code 972 by 0.17 LSB
 and that into code 51 by -0.16 LSB, and those at +-0.95 V by 0.28 LSB, against the
