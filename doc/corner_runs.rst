@@ -388,11 +388,11 @@ thread each), with dc_high twice and sine_tight at ss_cold beside them for part 
      - 48.9 min
    * - sine
      - ss_cold_high
-     - not finished
-     - -
-     - -
-     - -
-     - over 60 min
+     - 24 of 24
+     - 59.74
+     - 63.36
+     - 98256
+     - 45.2 min
    * - sine
      - ff_hot_low
      - 24 of 24
@@ -422,14 +422,16 @@ thread each), with dc_high twice and sine_tight at ss_cold beside them for part 
      - 93032
      - 46.0 min
 
-The ss_cold_high run did not end: signoff stopped it at the bench's time-out, then 60 minutes,
-with nine runs on the 8 cores; its log holds no stop. The time-out is now 120 minutes. The run
-again alone (``signoff sim sweeps/crossings.toml sine --corner ss_cold_high``), beside a clean-clone
-CI run, was stopped unfinished after 32 CPU-minutes, with no stop in its log, to leave the cores to
-CI, so the sine at ss_cold_high is not yet shown to convert its record.
+The ss_cold_high row is from a later run. In ``make sine`` that run did not end: signoff stopped it
+at the bench's time-out, then 60 minutes, with nine runs on the 8 cores, and its log held no stop;
+the time-out is now 120 minutes. A second run alone was stopped unfinished after 32 CPU-minutes to
+leave the cores to a clean-clone CI run. The row is the third run, at commit 7679ac6 (the circuits,
+benches and sine bench of e92a3a6 but for comments, and 1 ns again in tran, wake and lp), with
+``signoff sim sweeps/crossings.toml sine --corner ss_cold_high --out build/runs/sine_sch``, beside
+two wake runs and model runs for part of its 46 minutes.
 
 The ideal quantiser's figure is the same at every corner: the source and the sampling edges are the
-same to well under a code. The records sit 1.2 to 3.4 dB under it, the 417 kHz record 0.4 dB; a
+same to well under a code. The records sit 1.2 to 3.6 dB under it, the 417 kHz record 0.4 dB; a
 record of 24 codes is too short to tell distortion from noise, which the model's 4096-sample
 records and the sndr rows do. At 1 ns largest step, on d9ece0a, the sine bench itself (11 in 24 at
 -0.5 dBFS) also ran through at tt, ss_cold, ss_hot and ff_hot (52498, 52019, 49768 and 52893 time

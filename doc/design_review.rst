@@ -346,6 +346,6 @@ were found while building and running the design, not by the review.
      - sine and sine_second (``make sine``: four corners of CI, four crossings, a second sine at
        ss_cold); dc_high at ss_cold
      - open for tran, wake and lp, which convert their own inputs at 1 ns; mended on the sines:
-       seven of the eight corners' sine runs converted all 24 codes, as did sine_second at
-       ss_cold (make sine at e92a3a6); the ss_cold_high run did not end within this record;
+       every one of the eight corners' sine runs converted all 24 codes, as did sine_second at
+       ss_cold (make sine at e92a3a6; ss_cold_high in a run of its own at 7679ac6);
        dc_high at ss_cold converts its 60 cycles, and stops at 0.5715 us with a 1 ns largest step
