@@ -670,7 +670,9 @@ corners of ``make offset-corners``) gave 4 and 2 offsets equal to the old deck's
 search step apart, in 41 s against 116 s and 133 s.
 
 Measured and not taken, on tran's deck cut to 30 cycles at tt (137 s, 26 408 iterations): KLU
-(``.options klu``) was still running after 220 s and was stopped; ``itl4=40`` gave the same
+(``.options klu``) was still running after 220 s and was stopped, and on the wake bench at tt
+(commit 7679ac6, a copy of the project that differs in that line alone) it had used 10.5
+CPU-minutes, unfinished, where the same deck with the default solver took 8.4 in all; ``itl4=40`` gave the same
 iterations, so the rejected time points (1338 of 6598) are rejected on truncation error, not on
 Newton failures; a largest step of 2 ns in place of 1 ns cut iterations by 4 %. ngspice spent 116 of
 its 135 s of analysis loading the devices and 12 s factoring and solving, so the linear solver
@@ -678,7 +680,10 @@ cannot save much. In the full tran run 70 % of the simulated time is stepped at 
 those 6050 points are 18 % of the 33 818; the rest crowd the few nanoseconds after each clock edge
 (183 points a cycle, 58 of them in the nanosecond after the rising edge). The model's block decks at
 a 100 ps output step took 13 s a sample in place of 23 s but moved kick_array by 2 % and t_int by
-0.4 %, and sndr by up to 0.02 dB, so they keep their 20 ps and 50 ps steps. The benches save only
+0.4 %, and sndr by up to 0.02 dB, so they keep their 20 ps and 50 ps steps. Since commit 8c31a33 the offset
+search's steps after its first run at 100 ps; the first step, which measures t_int, and the kick
+decks keep 20 ps, and tt sample 1's parameters were the same to every printed digit (Model, "The
+bench"). The benches save only
 the vectors that their post-processing reads, except wake's i(vref) and v(vdd).
 
 Estimate for CI at four corners from these runs, with the other corners of tran, wake and stress

@@ -149,7 +149,11 @@ With the five groups and the offset search's later steps at 100 ps (commit 8c31a
 time (``--corner tt --samples 3 -j 1``, beside one sine run) took 6.9 to 8.9 s of block simulations
 and 3.2 to 3.6 s of model, 36.5 s for the three, against 11.2 to 15.0 s and 3.0 to 3.9 s, 51.8 s,
 for the three groups of the commit before it run the same way; tt sample 1's parameters were the
-same to every printed digit.
+same to every printed digit. In the clean-clone CI run at c980e80, against the one at 2c73929, 18
+of the 20 corner-samples' parameters were the same to every digit; at ff_hot sample 1 and ss_hot
+sample 4 v_os lay one search step (98 uV) nearer zero, which moved ff_hot sample 1's sndr_db from
+59.415 to 59.329 dB and its dnl_lsb from 0.2807 to 0.3116 (code density's scatter with about 160
+hits a code), now the worst dnl_lsb of the 20 in place of 0.2963.
 
 The top-plate leakage at ff_hot is 13.6 nA at 0 V, 1.76 uA at -0.2 V and 15 uA at -0.3 V (the
 NMOS stack's channel from VCM). Without noise, it moves the transition into code 972 by 0.17 LSB

@@ -28,7 +28,7 @@ frame adds 33 idle cycles after the LSB, in which the comparator's bias is off a
 ## Results
 
 <!-- results: written by make datasheet -->
-Written by `make datasheet` (reecap/datasheet.py) from the sign-off run of commit b900995 made by .ci/run (build/signoff/reecap, build/signoff/comp_core); verdicts reecap OPEN, comp_core PASS, finished 2026-12-26 06:03 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
+Written by `make datasheet` (reecap/datasheet.py) from the sign-off run of commit c980e80 made by .ci/run (build/signoff/reecap, build/signoff/comp_core); verdicts reecap OPEN, comp_core PASS, finished 2026-12-26 15:17 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
 
 The state is signoff's: "met on the schematic" means that the row's configuration simulated some blocks from their schematic netlists, while the source column says whether the figure comes from the model, the schematic or the extracted comparator core.
 
@@ -48,7 +48,7 @@ The state is signoff's: "met on the schematic" means that the row's configuratio
 | flow_hold_slack | locked | at least 0 ns | 0.2486 ns | tt | tt | routed netlist (OpenROAD) | met |
 | flow_violations | locked | at most 0 | 0 | tt | tt | routed netlist (OpenROAD) | met |
 | sndr_stretch | stretch | at least 58 dB | 59.3 dB | ff_hot sample 3 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
-| dnl_stretch | stretch | at most 0.5 LSB | 0.2963 LSB | ff_hot sample 2 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
+| dnl_stretch | stretch | at most 0.5 LSB | 0.3116 LSB | ff_hot sample 1 | tt, ss_cold, ss_hot, ff_hot | model | met on the schematic (stretch) |
 | lp_codes | own | at most 2 LSB | 0 LSB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
 | mode_change | own | at most 2 LSB | 0 LSB | tt | tt, ss_cold, ss_hot, ff_hot | schematic, comp_core extracted | met on the schematic |
 | lp_codes_tt | own | at most 2 LSB | 0 LSB | tt | tt | schematic, comp_core extracted | met on the schematic |
