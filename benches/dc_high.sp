@@ -3,7 +3,7 @@ reecap dc_high: the whole converter at a dc input near the top of its range, 60 
 * a short deck for the stop recorded in Design failures ("Moving input stopped by Newton
 * retries"): the sine bench's converter, sources and options with a dc input of +0.90 v
 * (vinp 0.95 v), whose bootstrap turn-offs and comparator decisions at ss_cold stopped a run with
-* a largest step of 1 ns; it converts its 60 cycles with the 200 ps of tran's deck
+* a largest step of 1 ns (tran's); it converts its 60 cycles with the sine bench's 200 ps
 
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/adc_core.sp
@@ -58,7 +58,7 @@ cdrdy drdy 0 5f
 .save v(drdy) v(xadc.trk) v(clk) v(xadc.comp) v(xadc.xcore.bulkp) v(xadc.xcore.gatep)
 + v(xadc.xcore.xbootp.x) v(xadc.xcore.topp) v(xadc.xcore.topn)
 
-* tran's tolerance, trtol and largest step
+* tran's tolerance and trtol, the sine bench's largest step
 .options reltol=3e-4
 .tran 1n {tstop} 0 200p uic
 

@@ -202,9 +202,9 @@ let simulated = 0
 let flips = 0
 let tint = 0
 let step = 0
-* the first step at a largest step of 20 ps, for the integration time; the others at 100 ps, as
-* in the comp_offset bench: at three corners and samples the offsets were those of 20 ps in every
-* step, in half the time (and the integration time 0.4 % shorter)
+* the first step at a largest step of 20 ps, since it measures the integration time, which came
+* out 0.4 % shorter at 100 ps; the others at 100 ps, as in the comp_offset bench: at three corners
+* and samples every offset was that of 20 ps, in half the time
 repeat {SEARCH_STEPS}
   let middle = (low + high) / 2
   alterparam vdiff = $&middle
