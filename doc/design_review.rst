@@ -124,7 +124,7 @@ were found while building and running the design, not by the review.
      - Hold logic shared once in phase_gen, a shorter wake bench, circuit faults aimed at short
        benches only.
      - the time that .ci/run prints
-     - unmet: the clean-clone CI run at c980e80 took 36.5 minutes and 211.6 CPU-minutes (the spec check 28.8 minutes: tran 18.0 to 21.2 a corner, wake 10.9 to 12.2, stress 8.7 to 9.4, lp 8.9; the faults 5.2), over both 30 minutes and the ceiling of 180 CPU-minutes. Its benches equal those of d9ece0a but for the model's faster block decks, and the run at d9ece0a took 25.1 minutes and 134.9 CPU-minutes: the same decks ran 45 to 65 % slower with eight side by side on the day of c980e80 (wake at tt took 8.4 CPU-minutes beside one other run, 11.7 minutes in CI). CI's own runs took 26.0 and 31.8 minutes at the last two submissions. A budget that holds on a slow day needs fewer time points in tran, wake and stress, or fewer transistors in the converter (the 22 DAC drivers are 660 of its 973 MOSFETs). Earlier: clean-clone CI took 36 minutes at 4050fd5 and 35 at 8197e88 (equal figures), with the model, its fault and the flow: the spec check 24.8 minutes (tran 18.3 to 19.3 minutes a corner, the model's block simulations and runs about 1 minute of it; wake 12.1 to 12.7), the faults 9.8 minutes, nearly all of it the sndr fault's 20 model runs one after another (26 to 31 s each), and the comparator core's configuration, the tests and the datasheet the rest. tran's relative tolerance went from 1e-4 to 3e-4 (a third fewer time points, the same codes at every corner, power 67.77 against 67.84 uW) and the model's offset search from 12 to 9 steps; before that CI took 44 minutes at de7b6f5 and 59 at 85fb769. The machine's speed varied between runs: tran's unchanged deck took 21 minutes at tt in the run at fd2ad47 and 33 minutes alone at 10:00 the same day
+     - unmet: the clean-clone CI run at d92adbd took 37.1 minutes and 210.6 CPU-minutes (spec check 29.6 minutes, faults 4.6), and the one at c980e80 (the same benches) 36.5 minutes and 211.6 CPU-minutes (the spec check 28.8 minutes: tran 18.0 to 21.2 a corner, wake 10.9 to 12.2, stress 8.7 to 9.4, lp 8.9; the faults 5.2), over both 30 minutes and the ceiling of 180 CPU-minutes. Its benches equal those of d9ece0a but for the model's faster block decks, and the run at d9ece0a took 25.1 minutes and 134.9 CPU-minutes: the same decks ran 45 to 65 % slower with eight side by side on the day of c980e80 (wake at tt took 8.4 CPU-minutes beside one other run, 11.7 minutes in CI). CI's own runs took 26.0 and 31.8 minutes at the last two submissions. A budget that holds on a slow day needs fewer time points in tran, wake and stress, or fewer transistors in the converter (the 22 DAC drivers are 660 of its 973 MOSFETs). Earlier: clean-clone CI took 36 minutes at 4050fd5 and 35 at 8197e88 (equal figures), with the model, its fault and the flow: the spec check 24.8 minutes (tran 18.3 to 19.3 minutes a corner, the model's block simulations and runs about 1 minute of it; wake 12.1 to 12.7), the faults 9.8 minutes, nearly all of it the sndr fault's 20 model runs one after another (26 to 31 s each), and the comparator core's configuration, the tests and the datasheet the rest. tran's relative tolerance went from 1e-4 to 3e-4 (a third fewer time points, the same codes at every corner, power 67.77 against 67.84 uW) and the model's offset search from 12 to 9 steps; before that CI took 44 minutes at de7b6f5 and 59 at 85fb769. The machine's speed varied between runs: tran's unchanged deck took 21 minutes at tt in the run at fd2ad47 and 33 minutes alone at 10:00 the same day
    * - R15
      - A post cannot run the model's block simulations at the corner, since only a command bench gets
        the corner's header and netlist.

@@ -28,7 +28,7 @@ frame adds 33 idle cycles after the LSB, in which the comparator's bias is off a
 ## Results
 
 <!-- results: written by make datasheet -->
-Written by `make datasheet` (reecap/datasheet.py) from the sign-off run of commit c980e80 made by .ci/run (build/signoff/reecap, build/signoff/comp_core); verdicts reecap OPEN, comp_core PASS, finished 2026-12-26 15:17 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
+Written by `make datasheet` (reecap/datasheet.py) from the sign-off run of commit d92adbd made by .ci/run (build/signoff/reecap, build/signoff/comp_core); verdicts reecap OPEN, comp_core PASS, finished 2026-12-26 16:00 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
 
 The state is signoff's: "met on the schematic" means that the row's configuration simulated some blocks from their schematic netlists, while the source column says whether the figure comes from the model, the schematic or the extracted comparator core.
 
