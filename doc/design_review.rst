@@ -9,7 +9,7 @@ its findings on the drawn arrays are listed with the test that is to cover them,
 design it was found on, except R16. A fourth round (R24 to R28) read the plan's step on device stress
 against the low-power range and the drawn arrays; R27 is built with the low-power range, the others are
 not yet built. The table gives the failing case, its severity, the fix taken
-and the bench or test that covers it, and its state with the run that gave the figure. B1 to B6
+and the bench or test that covers it, and its state with the run that gave the figure. The B rows
 were found while building and running the design, not by the review.
 
 .. list-table::
@@ -349,3 +349,10 @@ were found while building and running the design, not by the review.
        every one of the eight corners' sine runs converted all 24 codes, as did sine_second at
        ss_cold (make sine at e92a3a6; ss_cold_high in a run of its own at 7679ac6);
        dc_high at ss_cold converts its 60 cycles, and stops at 0.5715 us with a 1 ns largest step
+   * - B8
+     - Documents said leakage only in power-down, though IBIAS's current still flows, and a 0 mV
+       stress floor that holds only for the stress bench's cases (R26 lies outside them).
+     - moderate (documents)
+     - README, datasheet and pending list say both.
+     - test_datasheet
+     - mended in the documents; R26 open

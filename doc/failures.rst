@@ -378,7 +378,7 @@ edge, and at the edge's own time taken at that edge and at the next, and checks 
 edge up to the first DRDY; the controller before the fix fails 2797 of its pin checks.
 
 Terminal-pair stress of the bootstrap, the switch gap and the input dip: the attempts
------------------------------------------------------------------------------------
+-------------------------------------------------------------------------------------
 stress_headroom missed by -50.4 mV at tt, -55.3 at ss_cold, -43.8 at ss_hot and -40.3 at ff_hot at
 a2346ce (clean-clone CI at fd2ad47 and a rerun at tt and ss_hot). The stress bench also gained two
 rows for finding B1, switch_gap (the input switches off at least 0.2 ns before the first reference or
@@ -679,3 +679,19 @@ clean-clone run (35827dd) took 31.3 minutes and 185.8 CPU-minutes, the same deck
 on the machine of that hour, so CPU time went past 180 CPU-minutes. tran then took the schedule of
 design review R27, ten frames in place of sixteen, with the same transistor codes at every corner,
 and the run at b900995 took 25.3 minutes and 138.1 CPU-minutes (Runs outside CI).
+
+Power-down's sleep current and device stress stated beyond the circuit
+----------------------------------------------------------------------
+The README and the datasheet said that asleep the macro draws leakage only. The bias cell's
+reference diode (xmdiode) stays on IBIAS in power-down, so the whole current of the source into
+IBIAS keeps flowing; pd_current counts VDD alone and does not show it. The pending list's
+stress_headroom row gave -45.6 mV at ss_cold as the worst figure and 0 mV as the best the row can
+give, but the stress bench raises power-down only during a track and in the bit-5 trial of a
+code-1023 conversion, where the top plates stand near VCM. Raised during the MSB trial of a
+full-scale conversion, power-down lets the arm on VREF float while pd_late pulls its top plate
+toward VCM, and the plate rises above the supply (design review R26). The texts had been written
+from the benches' cases and from the supply's current alone. The README, the datasheet's generator
+and the pending list now say that the source of IBIAS is to be gated off in power-down, that
+pd_current's figure excludes IBIAS, and that power-down in the MSB trial is outside the stress
+bench's cases and fails stress_headroom by far more than its figure. No circuit changed, and R26
+stays open.

@@ -29,6 +29,12 @@ LOW_POWER = {
     "sndr_lp": "model.sndr_lp_db",
     "sndr_lp_stretch": "model.sndr_lp_db",
 }
+# a sentence printed below the summary tables for each of these rows that the configuration holds
+ROW_NOTES = {
+    "pd_current": "pd_current counts the current of VDD alone. In power-down the bias cell's reference diode "
+                  "stays on IBIAS, so the whole bias current keeps flowing into IBIAS, outside the row's "
+                  "figure: the source of IBIAS is to be gated off in power-down.",
+}
 # what lp_power's bench prints apart, beside the row's figure, in its run folder's log
 POWER_PARTS = [("vdd_power_uw", "VDD"), ("vref_power_uw", "VREF")]
 BENCH_LOGS = ["command.log", "run.log"]
@@ -80,20 +86,22 @@ MACRO = """\
 reecap is a 10-bit, 2 MS/s fully differential successive-approximation ADC, a hard macro on IHP SG13G2
 at 1.2 V built from sg13_lv MOS devices, cap_cmim capacitors and rppd resistors. It digitises rail voltages
 for a power-management chip that sleeps it between readings: a code is valid within 1 µs of power-down
-release, and asleep it draws leakage only.
+release. Asleep it draws leakage from VDD and VREF, while the bias current keeps flowing into IBIAS, so
+the source of IBIAS is to be gated off in power-down.
 
 Each side of the input has a bottom-plate-sampled, binary-weighted charge-scaling DAC with a dummy unit,
 and its input switches are NMOS devices whose gates are driven by one bootstrap circuit a side. The top
 plates are held at VCM, one third of VDD from a decoupled rppd divider, while the bottom plates track the
 input. A PMOS-input latched comparator decides each bit, and a SystemVerilog controller runs the
-conversion: 11 cycles of the 22 MHz clock, one to track and ten bit trials from the MSB. The bias cell
-and the divider are gated off in power-down. With the pin LP high the macro converts at 500 kS/s on the
-same clock, each frame idling 33 more cycles with the comparator off (see "Low-power range")."""
+conversion: 11 cycles of the 22 MHz clock, one to track and ten bit trials from the MSB. The bias cell's
+mirror and the divider are gated off in power-down. With the pin LP high the macro converts at 500 kS/s
+on the same clock, each frame idling 33 more cycles with the comparator off (see "Low-power range")."""
 
 PINS = [
     ("VINP, VINN", "in", "differential input, ±1.0 V full scale at 0.5 V common mode"),
     ("VREF", "in", "1.0 V reference"),
-    ("IBIAS", "in", "10 µA bias current"),
+    ("IBIAS", "in", "10 µA bias current; the bias cell's reference diode stays on IBIAS in power-down, so "
+                    "the whole current keeps flowing into it until its source is gated off"),
     ("CLK", "in", "22 MHz conversion clock"),
     ("PD", "in", "power-down, high asserts asynchronously, release synchronised to CLK"),
     ("LP", "in", "high selects the 500 kS/s low-power range, taken at the start of a frame through two "
@@ -106,9 +114,12 @@ PINS = [
 
 PINS_NOTE = """\
 DOUT is valid from one DRDY pulse to the next while PD is low. PD clears DOUT and DRDY at once, so a
-code must be captured before PD is raised. The release of PD may come at any time: it reaches the
-controller through two flip-flops on CLK, and the first DRDY follows at the 18th rising edge of CLK
-after it, within 20 clock cycles, in either range. The ideal code is floor(512·Vdiff/VREF + 512),
+code must be captured before PD is raised. Power-down raised during the MSB trial of a full-scale
+conversion is not among the stress bench's cases and fails row stress_headroom by far more than its
+worst figure under "Performance": the arm left on VREF floats while the top plate is pulled toward VCM,
+and its plate rises above the supply (design review R26). The release of PD may come at any time: it
+reaches the controller through two flip-flops on CLK, and the first DRDY follows at the 18th rising edge
+of CLK after it, within 20 clock cycles, in either range. The ideal code is floor(512·Vdiff/VREF + 512),
 clipped to 0 to 1023."""
 
 CONDITIONS = [
@@ -153,6 +164,12 @@ def row_kind(row):
 
 def low_power(row):
     return row.config == "reecap" and row.name in LOW_POWER
+
+
+def row_notes(runs, keep=lambda row: True):
+    """The sentences of ROW_NOTES whose rows the configurations hold and `keep` takes."""
+    names = {row.name for run in runs for row in run.config.rows if keep(row)}
+    return [note for name, note in ROW_NOTES.items() if name in names]
 
 
 def summary_rows(runs, pending, keep=lambda row: True):
@@ -312,6 +329,8 @@ def datasheet_text(runs, pending, plots, drawn, ran=RAN_DEFAULT):
         STATE_NOTE, ""]
     lines += list_table(["row", "kind", "limit", "worst figure", "at", "corners", "source", "state"],
                         summary_rows(runs, pending, lambda row: not low_power(row)))
+    notes = row_notes(runs, lambda row: not low_power(row))
+    lines += [" ".join(notes), ""] if notes else []
 
     lines += heading("Figures at every corner", "-")
     lines += ["A row whose figure is missing at a corner says \"not run\", or \"pending\" where the pending",
@@ -406,6 +425,8 @@ def readme_text(runs, pending, ran=RAN_DEFAULT):
              "|---|---|---|---|---|---|---|---|"]
     for cells in summary_rows(runs, pending):
         lines.append("| " + " | ".join(str(cell).replace("|", "\\|") for cell in cells) + " |")
+    notes = row_notes(runs)
+    lines += ["", " ".join(notes)] if notes else []
     lines.append(README_END)
     return "\n".join(lines)
 

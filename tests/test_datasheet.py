@@ -3,8 +3,8 @@ import subprocess
 
 import pytest
 
-from made_up_run import (LOW_POWER_LOG, add_low_power, git, low_power_lines, low_power_part, made_up_project,
-                         run, table_lines)
+from made_up_run import (LOW_POWER_LOG, STATES, add_low_power, git, low_power_lines, low_power_part,
+                         made_up_project, run, table_lines, table_md)
 from reecap.datasheet import RAN_DEFAULT, README_END, README_START, STATE_NOTE, generate, main
 from reecap.signoff_run import DatasheetError
 
@@ -215,6 +215,40 @@ def test_sample_count_differs_from_run_folders(project):
     path.write_text(path.read_text().replace("sigma of 3 samples", "sigma of 4 samples"))
     with pytest.raises(DatasheetError, match="3 run folders"):
         run(project)
+
+
+def test_pd_current_note_follows_both_summary_tables(project):
+    run(project)
+    assert "pd_current counts" not in (project / "README.md").read_text()
+    assert "pd_current counts" not in (project / "doc" / "datasheet.rst").read_text()
+    with open(project / "signoff" / "reecap.toml", "a") as config:
+        config.write('\n[[spec]]\nname = "pd_current"\nfigure = "wake.i_pd_ua"\nmax = 5\nunit = "uA"\n'
+                     'about = "pd current"\n')
+    spec = project / "build/signoff/reecap/spec"
+    (spec / "table.md").write_text(table_md(STATES["reecap"] + [("pd current", "met on the schematic")]))
+    with open(spec / "values.csv", "a") as values:
+        values.write("pd_current,ff_hot,2.5,uA,schematic\n")
+    run(project)
+    readme = (project / "README.md").read_text()
+    table_end = readme.index("| pd_current | own | at most 5 uA | 2.5 uA |")
+    note = readme.index("\n\npd_current counts the current of VDD alone.", table_end)
+    assert "gated off in power-down.\n" + README_END in readme[note:]
+    text = (project / "doc" / "datasheet.rst").read_text()
+    performance = text.split("\nPerformance\n")[1].split("\nFigures at every corner\n")[0]
+    assert "   * - pd_current\n" in performance
+    assert performance.split(".. list-table::")[1].rstrip().endswith(
+        "stays on IBIAS, so the whole bias current keeps flowing into IBIAS, outside the row's figure: the source "
+        "of IBIAS is to be gated off in power-down.")
+
+
+def test_pins_say_ibias_flows_in_power_down(project):
+    run(project)
+    text = (project / "doc" / "datasheet.rst").read_text()
+    assert "leakage only" not in text
+    assert "while the bias current keeps flowing into IBIAS" in text.split("\nPins\n")[0]
+    pins = text.split("\nPins\n")[1].split("\nOperating conditions\n")[0]
+    assert "   * - IBIAS\n     - in\n     - 10 µA bias current; the bias cell's reference diode stays on IBIAS" in pins
+    assert "design review R26" in pins
 
 
 # the low-power range

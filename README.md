@@ -2,9 +2,11 @@
 
 reecap is a 10-bit, 2 MS/s fully differential SAR ADC hard macro on IHP SG13G2 at 1.2 V. It digitises
 rail voltages for a power-management chip that sleeps it between readings: a code is valid within
-1 µs of power-down release, and asleep it draws leakage only. The converter is a bottom-plate-sampled,
-binary-weighted charge-scaling DAC on each side, with bootstrapped NMOS input switches, a two-phase
-latched comparator and a SystemVerilog SAR controller that runs inside ngspice through d_cosim.
+1 µs of power-down release. Asleep it draws leakage from VDD and VREF, while the bias current keeps
+flowing into IBIAS, so the source of IBIAS is to be gated off in power-down. The converter is a
+bottom-plate-sampled, binary-weighted charge-scaling DAC on each side, with bootstrapped NMOS input
+switches, a two-phase latched comparator and a SystemVerilog SAR controller that runs inside ngspice
+through d_cosim.
 
 ## Block diagram
 
@@ -81,7 +83,7 @@ The state is signoff's: "met on the schematic" means that the row's configuratio
 |---|---|---|
 | VINP, VINN | in | differential input, ±1.0 V full scale at 0.5 V common mode |
 | VREF | in | 1.0 V reference |
-| IBIAS | in | 10 µA bias current |
+| IBIAS | in | 10 µA bias current; the bias cell's reference diode stays on IBIAS in power-down, so the whole current keeps flowing into it until its source is gated off |
 | CLK | in | 22 MHz conversion clock |
 | PD | in | power-down, high asserts asynchronously, release synchronised to CLK |
 | LP | in | range select: high selects the 500 kS/s low-power range, taken at the start of a frame through two flip-flops on CLK |
@@ -90,7 +92,10 @@ The state is signoff's: "met on the schematic" means that the row's configuratio
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
 DOUT is valid from one DRDY pulse to the next while PD is low. PD clears DOUT and DRDY at once, so a
-code must be captured before PD is raised. The release of PD may come at any time: it reaches the
+code must be captured before PD is raised. Power-down raised during the MSB trial of a full-scale
+conversion is not among the stress bench's cases and fails row stress_headroom by far more than its
+worst figure under Results: the arm left on VREF floats while the top plate is pulled toward VCM, and its plate rises
+above the supply (design review R26). The release of PD may come at any time: it reaches the
 controller through two flip-flops on CLK, and the first DRDY follows at the 18th rising edge of CLK
 after it, within 20 clock cycles.
 
