@@ -30,7 +30,7 @@ frame adds 33 idle cycles after the LSB, in which the comparator's bias is off a
 ## Results
 
 <!-- results: written by make datasheet -->
-Written by `make datasheet` (reecap/datasheet.py) from the sign-off run of commit d92adbd made by .ci/run (build/signoff/reecap, build/signoff/comp_core); verdicts reecap OPEN, comp_core PASS, finished 2026-12-26 16:00 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
+Written by `make datasheet` (reecap/datasheet.py) from the sign-off run of commit d847b8f made by .ci/run (build/signoff/reecap, build/signoff/comp_core); verdicts reecap OPEN, comp_core PASS, finished 2026-12-27 04:59 UTC. Each figure is the worst over the corners named; doc/datasheet.rst has every corner, the run folders and the open items.
 
 The state is signoff's: "met on the schematic" means that the row's configuration simulated some blocks from their schematic netlists, while the source column says whether the figure comes from the model, the schematic or the extracted comparator core.
 
@@ -75,6 +75,8 @@ The state is signoff's: "met on the schematic" means that the row's configuratio
 | vcm_lp_ratio | own | -1 to 1 % | 0.2317 % | ff_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
 | vcm_lp_match | own | at most 0.1 % | 0.02954 % | ss_hot | tt, ss_cold, ss_hot, ff_hot | schematic | met on the schematic |
 | comp_tdec (comp_core) | locked | at most 5 ns | 3.9162 ns | ss_cold | tt, ss_cold, ss_hot, ff_hot | extracted | met |
+
+pd_current counts the current of VDD alone. In power-down the bias cell's reference diode stays on IBIAS, so the whole bias current keeps flowing into IBIAS, outside the row's figure: the source of IBIAS is to be gated off in power-down.
 <!-- end of results -->
 
 ## Pins
